@@ -1,0 +1,61 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+CELLS := $(notdir $(wildcard cells/sip_*))
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+SPICE := $(CELLS:%=build/spice/%.spice)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all views signoff test chain pending clean
+
+all:
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+		$(MAKE) --no-print-directory pending; exit $$status
+
+views: $(SPICE) $(LEF)
+
+# schematic netlists, the lvs reference
+build/spice/%.spice: cells/$$*/$$*.sch | build/spice build/log
+	@test -d "$(HOME)/.xschem" || mkdir -p "$(HOME)/.xschem"
+	$(XSCHEM) -o build/spice --tcl 'set undo_type memory; set lvs_netlist 1' $< > build/log/xschem_$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; exit 1; }
+
+# abstract and stream from the layout
+build/lef/%.lef: cells/$$*/$$*.mag | build/lef build/gds build/log
+	printf 'load %s\nlef write %s\ngds write %s\nquit -noprompt\n' $< $@ build/gds/$*.gds \
+		| $(MAGIC) > build/log/magic_$*.log 2>&1
+	@grep -q '^MACRO $*$$' $@ || { echo "magic wrote no MACRO $* in $@"; exit 1; }
+	@test -s build/gds/$*.gds || { echo "magic wrote no build/gds/$*.gds"; exit 1; }
+
+build/spice build/lef build/gds build/log:
+	mkdir -p $@
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+signoff: views
+	signoff run signoff/sipitch.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q tests
+
+chain: $(VENV)/installed
+	$(VENV)/bin/sipitch chain $(CELLS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+# sipitch
+
+sipitch is a SKY130 standard-cell library for bit-sliced arithmetic, with the Python package that checks, characterises and tiles it. Each bit of a datapath is one 2.72 um row of sky130_fd_sc_hd height. Rows are stacked so that the carry (or kill) signal passes from one row to the next on a fixed metal2 track, by abutment, with no routing between rows. The library exists to measure what such a packed, pitch-matched datapath saves over the same Verilog synthesised, placed and routed with sky130_fd_sc_hd.
+
+Every leaf cell is a row cell on the unithd site. It abuts sky130_fd_sc_hd cells, uses li1 for its signal wiring and pins, and leaves met1 above its signal area and all of met2 to the tiler and the router.
+
+## Set-up
+
+Two commands do all the set-up on a machine with the tools listed below.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view from source (schematic netlists, GDS, LEF) and runs the sign-off, then prints `signoff/pending` |
+| `make test` | installs the `sipitch` package and pytest into `build/venv` and runs the tests |
+
+`.ci/run` installs the Debian packages it needs, runs `make test`, builds the views and runs the sign-off. It exits non-zero when the sign-off verdict is FAIL or ERROR.
+
+## Tools
+
+The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
+
+- `signoff`, the project's sign-off command. `signoff run signoff/sipitch.toml` judges the library and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- Magic (layout, GDS and LEF), xschem (schematics and their netlists), Netgen and KLayout (used by `signoff`), and ngspice.
+- Python 3.10 or later with `venv`.
+
+## Cells
+
+| Cell | Function | Status |
+|---|---|---|
+| sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | drawn |
+| sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | drawn |
+
+The other cells of the plan, the datapaths, the characterisation and the routed block are not built yet. Each of them has a row in `signoff/pending`.
+
+## Where the results are
+
+| What | Where |
+|---|---|
+| cell sources (schematic, symbol, layout) | `cells/NAME/` |
+| committed abstracts | `lef/` |
+| cell sizes, areas and the kit's equivalents | `doc/cells.rst` |
+| the design review and what covers each finding | `doc/design_review.rst` |
+| CI stage times | `doc/ci.rst` |
+| sign-off report of the last run | `build/signoff/sipitch/report.json` |
+| what is not met or not built yet | `signoff/pending` |
+
+`make chain` runs the project's own check of the chain rule on every drawn cell (`make test` runs it too).
