@@ -41,7 +41,10 @@ The other cells of the plan, the datapaths, the characterisation and the routed 
 | cell sizes, areas and the kit's equivalents | `doc/cells.rst` |
 | the design review and what covers each finding | `doc/design_review.rst` |
 | CI stage times | `doc/ci.rst` |
+| the datapath rules for the tiler | `doc/datapath.rst` |
 | sign-off report of the last run | `build/signoff/sipitch/report.json` |
 | what is not met or not built yet | `signoff/pending` |
+
+The comparison with synthesised sky130_fd_sc_hd datapaths (`make compare`) and the exhaustive 8-bit adder proof (`make proof`) are planned to run outside CI. Neither is built yet.
 
 `make chain` runs the project's own check of the chain rule on every drawn cell (`make test` runs it too).
