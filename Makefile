@@ -6,6 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
 
 CELLS := $(notdir $(wildcard cells/sip_*))
 
@@ -15,10 +16,10 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xsche
 SPICE := $(CELLS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views signoff test chain pending clean
+.PHONY: all views calibrate signoff test chain pending clean
 
 all:
-	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory calibrate signoff || status=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$status
 
 views: $(SPICE) $(LEF)
@@ -38,6 +39,14 @@ build/lef/%.lef: cells/$$*/$$*.mag | build/lef build/gds build/log
 
 build/spice build/lef build/gds build/log:
 	mkdir -p $@
+
+# the kit's inv_1 against the published figures, and cg, rn and rp at each corner
+build/calibration.json: $(addprefix sipitch/,calibrate.py ngspice.py kit.py chain.py) | $(VENV)/installed
+	$(VENV)/bin/sipitch calibrate --out $@ --work build/calibrate --jobs $(JOBS) > build/calibrate.txt \
+		|| { cat build/calibrate.txt; exit 1; }
+
+calibrate: build/calibration.json
+	@cat build/calibrate.txt
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

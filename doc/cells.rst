@@ -12,7 +12,7 @@ Areas and checks below are from the sign-off run named in each section, and devi
 Sizing
 ------
 
-The cells were sized before the calibration exists, from the row template and the li1 routing. Each device is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um). The sizing by logical effort from the calibration's Cg, Rn and Rp for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
+The cells were sized before the calibration existed, from the row template and the li1 routing. Each device is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um). The sizing by logical effort from the calibration's Cg, Rn and Rp for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
 
 Area
 ----

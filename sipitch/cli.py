@@ -2,7 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import chain
+import os
+
+from . import calibrate, chain, kit
 
 
 def main(argv=None):
@@ -13,9 +15,19 @@ def main(argv=None):
     chain_parser.add_argument("cells", nargs="+", help="cell names, read from cells/NAME/NAME.mag")
     chain_parser.add_argument("--root", default=".", help="the repository root")
 
+    calibrate_parser = commands.add_parser(
+        "calibrate", help="extract and time the kit's inv_1, and measure Cg, Rn and Rp at each corner"
+    )
+    calibrate_parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
+    calibrate_parser.add_argument("--out", default="build/calibration.json", help="the constants, as JSON")
+    calibrate_parser.add_argument("--work", default="build/calibrate", help="run folders")
+    calibrate_parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+
     args = parser.parse_args(argv)
     if args.command == "chain":
         return chain.run(args.cells, Path(args.root))
+    if args.command == "calibrate":
+        return calibrate.run(args.corner or list(kit.CORNERS), Path(args.out), Path(args.work), args.jobs)
     return 2
 
 

@@ -25,6 +25,12 @@ MET1_MCON_END_ENCLOSURE = 0.06
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
+# process, temperature in C, supply in V
+CORNER_CONDITIONS = {
+    "tt_025C_1v80": ("tt", 25, 1.80),
+    "ss_100C_1v60": ("ss", 100, 1.60),
+}
+
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 
@@ -35,6 +41,19 @@ def pdk_root():
     path = Path(root) / "sky130A"
     if not path.is_dir():
         raise RuntimeError(f"no sky130A kit under PDK_ROOT ({root})")
+    return path
+
+
+def corner(name):
+    if name not in CORNER_CONDITIONS:
+        raise RuntimeError(f"unknown corner {name!r}; the corners are {', '.join(CORNER_CONDITIONS)}")
+    return CORNER_CONDITIONS[name]
+
+
+def kit_mag(cell):
+    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "mag" / f"{cell}.mag"
+    if not path.is_file():
+        raise RuntimeError(f"no layout of {cell} in the kit ({path})")
     return path
 
 

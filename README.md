@@ -10,10 +10,12 @@ Two commands do all the set-up on a machine with the tools listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view from source (schematic netlists, GDS, LEF) and runs the sign-off, then prints `signoff/pending` |
+| `make` | builds every view from source (schematic netlists, GDS, LEF), runs the calibration and the sign-off, then prints `signoff/pending` |
 | `make test` | installs the `sipitch` package and pytest into `build/venv` and runs the tests |
 
-`.ci/run` installs the Debian packages it needs, runs `make test`, builds the views and runs the sign-off. It exits non-zero when the sign-off verdict is FAIL or ERROR.
+`.ci/run` installs the Debian packages it needs, runs `make test`, builds the views, runs the calibration at both corners and runs the sign-off. It exits non-zero when a test or the calibration fails, or when the sign-off verdict is FAIL or ERROR.
+
+Some tests simulate with the kit's models and extract the kit's inv_1 in Magic, so `make test` needs the tools below and `$PDK_ROOT` as well.
 
 ## Tools
 
@@ -39,6 +41,7 @@ The other cells of the plan, the datapaths, the characterisation and the routed 
 | cell sources (schematic, symbol, layout) | `cells/NAME/` |
 | committed abstracts | `lef/` |
 | cell sizes, areas and the kit's equivalents | `doc/cells.rst` |
+| the kit's inv_1 against the published figures, and Cg, Rn and Rp at each corner | `doc/calibration.rst`; `make calibrate` prints both tables and writes `build/calibration.json` |
 | the design review and what covers each finding | `doc/design_review.rst` |
 | CI stage times | `doc/ci.rst` |
 | the datapath rules for the tiler | `doc/datapath.rst` |
