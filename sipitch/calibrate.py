@@ -713,7 +713,7 @@ def constants_table(results):
 def run(corners, out, work, jobs):
     try:
         data = calibrate(corners, work, jobs)
-    except (CalibrationError, chain.LayoutError, ngspice.SimulationError, RuntimeError) as error:
+    except (RuntimeError, chain.LayoutError) as error:
         print(f"sipitch calibrate: {error}")
         return 1
     print(kit_cell_table(data[KIT_CELL]))

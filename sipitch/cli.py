@@ -1,8 +1,7 @@
 import argparse
+import os
 import sys
 from pathlib import Path
-
-import os
 
 from . import calibrate, chain, kit
 

@@ -78,7 +78,7 @@ def series(output, names):
     rows = []
     row = {}
     for name, value in pattern.findall(output):
-        if name in row or (not row and name != names[0]):
+        if name != names[len(row)]:
             raise SimulationError(f"ngspice printed {name} out of order")
         row[name] = number(value, name)
         if len(row) == len(names):

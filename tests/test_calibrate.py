@@ -179,9 +179,10 @@ def test_flat_ring_fails():
         calibrate.ring_period([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0], 0.9)
 
 
-def test_ring_that_has_not_settled_fails():
-    first = square(2.0e-9, 4, step=0.01e-9)
-    second = square(2.1e-9, 4, start=8.0e-9, step=0.01e-9)
+@pytest.mark.parametrize("periods", [(2.0e-9, 2.1e-9), (2.1e-9, 2.0e-9)])
+def test_ring_that_has_not_settled_fails(periods):
+    first = square(periods[0], 4, step=0.01e-9)
+    second = square(periods[1], 4, start=4 * periods[0], step=0.01e-9)
     with pytest.raises(calibrate.CalibrationError, match="differ"):
         calibrate.ring_period(first[0] + second[0], first[1] + second[1], 0.9)
 

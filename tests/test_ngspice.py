@@ -78,17 +78,18 @@ def test_series_reads_groups_in_order():
 
 
 @pytest.mark.parametrize(
-    "output, message",
+    "output, names, message",
     [
-        ("x = 1\nf = 2\nx = 3\n", "incomplete"),
-        ("f = 2\nx = 1\n", "out of order"),
-        ("x = 1\nx = 2\nf = 3\n", "out of order"),
-        ("x = 1\nf = two\n", "not a number"),
+        ("x = 1\nf = 2\nx = 3\n", ["x", "f"], "incomplete"),
+        ("f = 2\nx = 1\n", ["x", "f"], "out of order"),
+        ("x = 1\nx = 2\nf = 3\n", ["x", "f"], "out of order"),
+        ("x = 1\ng = 2\nf = 3\n", ["x", "f", "g"], "out of order"),
+        ("x = 1\nf = two\n", ["x", "f"], "not a number"),
     ],
 )
-def test_broken_series_fails(output, message):
+def test_broken_series_fails(output, names, message):
     with pytest.raises(ngspice.SimulationError, match=message):
-        ngspice.series(output, ["x", "f"])
+        ngspice.series(output, names)
 
 
 def test_waveform_reads_two_columns(tmp_path):
