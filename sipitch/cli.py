@@ -20,7 +20,7 @@ def main(argv=None):
     calibrate_parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
     calibrate_parser.add_argument("--out", default="build/calibration.json", help="the constants, as JSON")
     calibrate_parser.add_argument("--work", default="build/calibrate", help="run folders")
-    calibrate_parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    calibrate_parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
 
     args = parser.parse_args(argv)
     if args.command == "chain":
