@@ -382,6 +382,8 @@ def parse_extracted(text):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
+            if len(words) < 2:
+                raise CalibrationError(".subckt line without a name")
             if subckt is not None:
                 raise CalibrationError("more than one .subckt")
             subckt = (words[1], tuple(words[2:]))

@@ -206,6 +206,7 @@ def test_drain_is_the_terminal_on_the_output_in_either_order():
         ((" ad=0.17", ""), "lacks ad"),
         (("R", "R"), None),
         ((".ends", ""), "no complete"),
+        ((".subckt inverter A VGND VNB VPB VPWR Y", ".subckt"), "without a name"),
         (("X1 VPWR A Y", "X1 Y A Y"), "no single terminal"),
         (("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8"), "2 devices"),
     ],
