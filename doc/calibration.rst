@@ -3,7 +3,7 @@ Calibration
 
 ``sipitch calibrate`` measures the process before any cell is sized. It has two parts. The first extracts the kit's inverter, sky130_fd_sc_hd__inv_1, and sets its layout figures and its ring-oscillator delay beside the published figures of Area, parasitics and delay and of Lab 05: What it costs. That part is a comparison and gates nothing. The second part runs the two fan-out-of-four benches of Delay models and static CMOS gates, section 3, at each corner and gives the gate capacitance Cg and the resistances Rn and Rp of the delay model. The sizing and the delay predictions of the library read these constants from ``build/calibration.json``.
 
-``make calibrate`` runs it and prints both tables. ``.ci/run`` runs it at both corners of the specification, tt_025C_1v80 and ss_100C_1v60. The figures on this page are those that ``make calibrate`` printed on 2026-12-20 on an 8-core machine, with ngspice-45, Magic and the sky130A kit of that machine. The simulations are deterministic, so a run on the same kit prints the same figures.
+``make calibrate`` runs it and prints both tables. ``.ci/run`` runs it at both corners of the specification, tt_025C_1v80 and ss_100C_1v60. The figures on this page are those that ``make calibrate`` printed in ``.ci/run`` on a clean clone of commit a692437 on 2026-12-20, on an 8-core machine with ngspice-45, Magic and the sky130A kit of that machine. The simulations are deterministic, so a run on the same kit prints the same figures.
 
 The kit's inverter
 ------------------
