@@ -15,8 +15,12 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xsche
 
 SPICE := $(CELLS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBS := $(CORNERS:%=build/lib/sipitch__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views calibrate signoff test chain pending clean
+.PHONY: all views calibrate characterise verilog datasheet signoff test chain pending clean
 
 all:
 	@status=0; $(MAKE) --no-print-directory calibrate signoff || status=$$?; \
@@ -40,6 +44,30 @@ build/lef/%.lef: cells/$$*/$$*.mag | build/lef build/gds build/log
 build/spice build/lef build/gds build/log:
 	mkdir -p $@
 
+# the netlists that characterisation and signoff both simulate
+$(EXTRACTED) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag) signoff/sipitch.toml | build/log
+	signoff extract signoff/sipitch.toml > build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
+
+# nldm liberty at both corners, one ngspice session a cell and corner
+$(LIBS) &: $(EXTRACTED) $(CELLS:%=lef/%.lef) \
+		$(addprefix sipitch/,characterise.py liberty.py library.py ngspice.py kit.py) | $(VENV)/installed
+	$(VENV)/bin/sipitch characterise $(CELLS) --out build/lib --work build/characterise --jobs $(JOBS) \
+		> build/characterise.txt || { cat build/characterise.txt; exit 1; }
+
+characterise: $(LIBS)
+
+# models from the cell table, with delays from the committed typical liberty
+build/verilog/%.v: lib/sipitch__tt_025C_1v80.lib $(addprefix sipitch/,verilog.py liberty.py library.py) \
+		| $(VENV)/installed
+	$(VENV)/bin/sipitch verilog $* --lib $< --out build/verilog
+
+verilog: $(VERILOG)
+
+# the committed liberty beside the kit's nearest equivalents
+datasheet: | $(VENV)/installed
+	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_prio_1 > build/datasheet.txt || { cat build/datasheet.txt; exit 1; }
+	@cat build/datasheet.txt
+
 # the kit's inv_1 against the published figures, and cg, rn and rp at each corner
 build/calibration.json: $(addprefix sipitch/,calibrate.py ngspice.py kit.py chain.py) | $(VENV)/installed
 	$(VENV)/bin/sipitch calibrate --out $@ --work build/calibrate --jobs $(JOBS) > build/calibrate.txt \
@@ -53,7 +81,7 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-signoff: views
+signoff: views characterise verilog
 	signoff run signoff/sipitch.toml
 
 pending:

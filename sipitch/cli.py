@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import calibrate, chain, kit
+from . import calibrate, chain, characterise, datasheet, kit, library, verilog
 
 
 def main(argv=None):
@@ -22,11 +22,45 @@ def main(argv=None):
     calibrate_parser.add_argument("--work", default="build/calibrate", help="run folders")
     calibrate_parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
 
+    characterise_parser = commands.add_parser(
+        "characterise", help="NLDM Liberty of the cells at each corner, from the netlists of signoff extract"
+    )
+    characterise_parser.add_argument("cells", nargs="+", choices=sorted(library.CELLS), metavar="CELL")
+    characterise_parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
+    characterise_parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice")
+    characterise_parser.add_argument("--lef", default="lef", help="folder of CELL.lef, for the areas")
+    characterise_parser.add_argument("--out", default="build/lib", help="folder of sipitch__CORNER.lib")
+    characterise_parser.add_argument("--work", default="build/characterise", help="run folders")
+    characterise_parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+
+    verilog_parser = commands.add_parser(
+        "verilog", help="Verilog models of the cells from the cell table, with delays from the typical Liberty"
+    )
+    verilog_parser.add_argument("cells", nargs="+", choices=sorted(library.CELLS), metavar="CELL")
+    verilog_parser.add_argument("--lib", default=str(verilog.TYPICAL), help="the typical Liberty")
+    verilog_parser.add_argument("--out", default="build/verilog", help="folder of CELL.v")
+
+    datasheet_parser = commands.add_parser(
+        "datasheet", help="the cells beside the kit's nearest equivalents at one slew and load"
+    )
+    datasheet_parser.add_argument("cells", nargs="+", choices=sorted(datasheet.EQUIVALENTS), metavar="CELL")
+    datasheet_parser.add_argument("--lib-dir", default="lib", help="folder of sipitch__CORNER.lib")
+    datasheet_parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
+
     args = parser.parse_args(argv)
     if args.command == "chain":
         return chain.run(args.cells, Path(args.root))
     if args.command == "calibrate":
         return calibrate.run(args.corner or list(kit.CORNERS), Path(args.out), Path(args.work), args.jobs)
+    if args.command == "characterise":
+        return characterise.run(
+            args.cells, args.corner or list(kit.CORNERS), Path(args.extracted), Path(args.out), Path(args.work),
+            args.jobs, Path(args.lef),
+        )
+    if args.command == "verilog":
+        return verilog.run(args.cells, Path(args.lib), Path(args.out))
+    if args.command == "datasheet":
+        return datasheet.run(args.cells, args.corner or list(kit.CORNERS), Path(args.lib_dir))
     return 2
 
 

@@ -100,18 +100,24 @@ def number(text, name):
 
 def waveform(path):
     """two columns of wrdata: time and one voltage"""
+    return tuple(table(path, 2))
+
+
+def table(path, columns):
+    """columns of wrdata with wr_singlescale, time first, as lists"""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no waveform {path}")
-    times, values = [], []
+    found = [[] for _ in range(columns)]
     for count, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) != 2:
-            raise SimulationError(f"{path}:{count}: expected time and value, got {line.strip()!r}")
-        times.append(number(fields[0], f"{path}:{count} time"))
-        values.append(number(fields[1], f"{path}:{count} value"))
+        if len(fields) != columns:
+            raise SimulationError(f"{path}:{count}: expected {columns} columns, got {line.strip()!r}")
+        for column, field in zip(found, fields):
+            column.append(number(field, f"{path}:{count}"))
+    times = found[0]
     if len(times) < 2:
         raise SimulationError(f"{path}: fewer than two points")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SimulationError(f"{path}: time does not increase")
-    return times, values
+    return found

@@ -101,7 +101,7 @@ def test_waveform_reads_two_columns(tmp_path):
 @pytest.mark.parametrize(
     "text, message",
     [
-        ("0 1\n1e-12\n", "expected time and value"),
+        ("0 1\n1e-12\n", "expected 2 columns"),
         ("0 1\n1e-12 x\n", "not a number"),
         ("0 1\n", "fewer than two"),
         ("0 1\n0 2\n", "does not increase"),

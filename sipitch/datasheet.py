@@ -1,0 +1,373 @@
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, liberty, library
+from .liberty import LibertyError
+
+# the operating point, an entry of the slew index of both sipitch libraries
+SLEW_NS = 0.122474
+LOAD_PF = 0.005
+
+KIT_LIBRARY = Path("libs.ref") / "sky130_fd_sc_hd" / "lib"
+
+# internal energy is in pJ because the tables are in units of 1 V squared times 1 pF
+UNITS = {
+    "a time unit of 1ns": r'\btime_unit\s*:\s*"1ns"\s*;',
+    "a voltage unit of 1V": r'\bvoltage_unit\s*:\s*"1V"\s*;',
+    "a leakage unit of 1nW": r'\bleakage_power_unit\s*:\s*"1nW"\s*;',
+    "a load unit of 1pF": r'\bcapacitive_load_unit\s*\(\s*1(?:\.0*)?\s*,\s*"?pf"?\s*\)\s*;',
+}
+
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+TEMPLATE = re.compile(r'\b(?:lu_table_template|power_lut_template)\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{([^{}]*)\}')
+VARIABLE = re.compile(r'\b(variable_[12])\s*:\s*"?(\w+)"?\s*;')
+
+# braces inside comments and strings do not count
+BRACES = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]', re.DOTALL)
+
+FLIP = {"rise": "fall", "fall": "rise"}
+
+# from ns, pJ, nW, um2 and pF
+SCALE = {"ps": 1000, "fJ": 1000, "pW": 1000, "um2": 1, "fF": 1000}
+DECIMALS = {"ps": 1, "fJ": 2, "pW": 2, "um2": 3, "fF": 3}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    cell: str
+    output: str
+    # the output function as the kit must state it
+    function: str
+    # the input that the previous stage drives
+    driven: str = ""
+
+
+@dataclass(frozen=True)
+class Equivalent:
+    output: str
+    # each sipitch input and the first-stage kit input it drives
+    pins: dict
+    stages: tuple
+
+
+EQUIVALENTS = {
+    "sip_maj3i_1": (
+        Equivalent(
+            "CO_N",
+            {"A": "A", "B": "B", "CI": "C"},
+            (
+                Stage("sky130_fd_sc_hd__maj3_1", "X", "(A&B) | (A&C) | (B&C)"),
+                Stage("sky130_fd_sc_hd__inv_1", "Y", "!A", driven="A"),
+            ),
+        ),
+    ),
+    "sip_prio_1": (
+        Equivalent("GRANT", {"REQ": "B_N", "KILL_IN": "A"}, (Stage("sky130_fd_sc_hd__nor2b_1", "Y", "!(A | !B_N)"),)),
+        Equivalent("KILL_OUT_N", {"REQ": "A", "KILL_IN": "B"}, (Stage("sky130_fd_sc_hd__nor2_1", "Y", "!(A | B)"),)),
+    ),
+}
+
+
+@dataclass
+class Source:
+    name: str
+    cells: dict
+    templates: dict
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise LibertyError(f"{self.name} has no cell {name}")
+        return self.cells[name]
+
+
+# reading
+
+def cut(text, name):
+    """the text of one cell group, found by its name and closed by brace matching"""
+    # the character before the match is checked here, because a leading \b makes
+    # the search of the kit Liberty about fifteen times slower
+    pattern = re.compile(r'cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{')
+    starts = [
+        match for match in pattern.finditer(text)
+        if match.start() == 0 or not (text[match.start() - 1].isalnum() or text[match.start() - 1] == "_")
+    ]
+    if len(starts) != 1:
+        raise LibertyError(f"cell {name} is there {len(starts)} times, not once")
+    start = starts[0]
+    depth = 0
+    for match in BRACES.finditer(text, start.end() - 1):
+        if match.group() == "{":
+            depth += 1
+        elif match.group() == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start.start():match.end()]
+    raise LibertyError(f"cell {name} is not closed")
+
+
+def templates(text):
+    """(variable_1, variable_2) of every table template, by name, from the library head"""
+    first = re.search(r"\bcell\s*\(", text)
+    found = {}
+    for match in TEMPLATE.finditer(text, 0, first.start() if first else len(text)):
+        variables = dict(VARIABLE.findall(match.group(2)))
+        found[match.group(1)] = (variables.get("variable_1"), variables.get("variable_2"))
+    return found
+
+
+def check_units(text, name):
+    for unit, pattern in UNITS.items():
+        if not re.search(pattern, text):
+            raise LibertyError(f"{name} does not state {unit}")
+
+
+def sipitch_library(text, name):
+    check_units(text, name)
+    try:
+        tree = liberty.parse(text)
+    except LibertyError as error:
+        raise LibertyError(f"{name}: {error}") from None
+    return Source(name, {cell.arguments[0]: cell for cell in tree.find("cell")}, templates(text))
+
+
+def kit_library(text, cells, name):
+    """the named cells, cut out of the kit Liberty, which is too large to parse whole"""
+    check_units(text, name)
+    try:
+        parts = [cut(text, cell) for cell in cells]
+        tree = liberty.parse("library (kit) {\n" + "\n".join(parts) + "\n}\n")
+    except LibertyError as error:
+        raise LibertyError(f"{name}: {error}") from None
+    return Source(name, {cell.arguments[0]: cell for cell in tree.find("cell")}, templates(text))
+
+
+def read_text(path, shown):
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {shown}")
+    return path.read_text()
+
+
+# figures
+
+def attribute(group, name):
+    try:
+        return float(group.attributes[name])
+    except (KeyError, ValueError):
+        raise LibertyError(f"{group.kind} {' '.join(group.arguments)} has no number {name}") from None
+
+
+def input_pins(cell):
+    return [pin.arguments[0] for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
+
+
+def output_pin(cell, name):
+    pin = cell.one("pin", name)
+    if pin.attributes.get("direction") != "output":
+        raise LibertyError(f"{cell.arguments[0]}: {name} is no output")
+    return pin
+
+
+def arc(cell, related, output):
+    """the timing and internal power groups from one input to one output"""
+    pin = output_pin(cell, output)
+    found = []
+    for kind in ("timing", "internal_power"):
+        groups = [group for group in pin.find(kind) if group.attributes.get("related_pin") == related]
+        if len(groups) != 1:
+            raise LibertyError(f"{cell.arguments[0]}: {len(groups)} {kind} groups from {related} to {output}")
+        found.append(groups[0])
+    return found
+
+
+def lookup(source, group, kind, slew, load, where):
+    try:
+        table = group.one(kind)
+        template = table.arguments[0] if table.arguments else None
+        variables = source.templates.get(template)
+        if variables is None or variables[0] not in SLEW_VARIABLES or variables[1] != LOAD_VARIABLE:
+            raise LibertyError(f"the template {template} is not of input slew by output load")
+        return liberty.interpolate(*liberty.values(table), slew, load)
+    except LibertyError as error:
+        raise LibertyError(f"{source.name}: {where} {kind}: {error}") from None
+
+
+def path(source, stages, edge, slew=SLEW_NS, load=LOAD_PF):
+    """delay and final transition in ns, internal energy in pJ and the capacitance of the nets inside
+    the path in pF, through a chain of (cell, input, output) stages for one edge of the last output;
+    each stage drives the input pin of the next"""
+    arcs = [arc(cell, related, output) for cell, related, output in stages]
+
+    edges = []
+    for timing, _ in reversed(arcs):
+        edges.insert(0, edge)
+        sense = timing.attributes.get("timing_sense")
+        if sense == "negative_unate":
+            edge = FLIP[edge]
+        elif sense != "positive_unate":
+            raise LibertyError(f"an arc of the path is {sense}, so the edge through it is not known")
+
+    delay = energy = inside = 0.0
+    for number, ((timing, power), edge) in enumerate(zip(arcs, edges)):
+        if number + 1 < len(stages):
+            following, pin, _ = stages[number + 1]
+            stage_load = attribute(following.one("pin", pin), "capacitance")
+            inside += stage_load
+        else:
+            stage_load = load
+        cell, related, output = stages[number]
+        where = f"{cell.arguments[0]} {related} -> {output}"
+        delay += lookup(source, timing, f"cell_{edge}", slew, stage_load, where)
+        energy += lookup(source, power, f"{edge}_power", slew, stage_load, where)
+        slew = lookup(source, timing, f"{edge}_transition", slew, stage_load, where)
+    return delay, slew, energy, inside
+
+
+def kit_stages(source, equivalent, related):
+    return [
+        (source.cell(stage.cell), stage.driven or equivalent.pins[related], stage.output)
+        for stage in equivalent.stages
+    ]
+
+
+def same_function(first, second, inputs):
+    return all(
+        library.evaluate(first, dict(zip(inputs, values))) == library.evaluate(second, dict(zip(inputs, values)))
+        for values in itertools.product((0, 1), repeat=len(inputs))
+    )
+
+
+def check_kit(source, equivalent):
+    """the kit cells have the pins and functions that the equivalent takes them to have"""
+    for number, stage in enumerate(equivalent.stages):
+        cell = source.cell(stage.cell)
+        expected = library.parse(stage.function)
+        inputs = sorted(library.names(expected))
+        if sorted(input_pins(cell)) != inputs:
+            raise DatasheetError(
+                f"{source.name}: {stage.cell} has inputs {', '.join(sorted(input_pins(cell)))}, "
+                f"not {', '.join(inputs)}"
+            )
+        driven = {stage.driven} if number else set(equivalent.pins.values())
+        if not driven <= set(inputs):
+            raise DatasheetError(f"{stage.cell} has no input {', '.join(sorted(driven - set(inputs)))}")
+        stated = output_pin(cell, stage.output).attributes.get("function")
+        if stated is None or not same_function(library.parse(stated), expected, inputs):
+            raise DatasheetError(f"{source.name}: {stage.cell} {stage.output} is {stated}, not {stage.function}")
+
+
+def check_path(name, equivalent, function, inputs):
+    """the kit path, with its pin map, computes the sipitch output"""
+    if sorted(equivalent.pins) != sorted(inputs):
+        raise DatasheetError(f"{name} has inputs {', '.join(inputs)}, the kit path {', '.join(equivalent.pins)}")
+    expected = library.parse(function)
+    for values in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, values))
+        signals = {equivalent.pins[pin]: value for pin, value in state.items()}
+        for stage in equivalent.stages:
+            if stage.driven:
+                signals = {stage.driven: output}
+            output = library.evaluate(library.parse(stage.function), signals)
+        if output != library.evaluate(expected, state):
+            raise DatasheetError(f"the kit path for {name} {equivalent.output} does not compute {function}")
+
+
+def figures(name, sipitch, kits, vdd):
+    """(figure, unit, sipitch, kit) rows of one cell at one corner"""
+    cell = sipitch.cell(name)
+    inputs = input_pins(cell)
+    rows = []
+    for equivalent in EQUIVALENTS[name]:
+        check_kit(kits, equivalent)
+        function = output_pin(cell, equivalent.output).attributes.get("function")
+        if function is None:
+            raise LibertyError(f"{sipitch.name}: {name} {equivalent.output} has no function")
+        check_path(name, equivalent, function, inputs)
+        for related in inputs:
+            ours = {edge: path(sipitch, [(cell, related, equivalent.output)], edge) for edge in FLIP}
+            theirs = {edge: path(kits, kit_stages(kits, equivalent, related), edge) for edge in FLIP}
+            label = f"{related} -> {equivalent.output}"
+            for figure, place in (("cell_{}", 0), ("{}_transition", 1)):
+                for edge in FLIP:
+                    rows.append((f"{label} {figure.format(edge)}", "ps", ours[edge][place], theirs[edge][place]))
+            # the two edges share the load's C V^2 differently in the kit and here, so
+            # only their sum compares; the kit's tables leave out the nets inside its path
+            energies = [sum(result[edge][2] for edge in FLIP) + result["rise"][3] * vdd * vdd
+                        for result in (ours, theirs)]
+            rows.append((f"{label} rise plus fall energy", "fJ", *energies))
+
+    used = list(dict.fromkeys(stage.cell for equivalent in EQUIVALENTS[name] for stage in equivalent.stages))
+    for key, figure, unit in (("cell_leakage_power", "leakage", "pW"), ("area", "area", "um2")):
+        rows.append((figure, unit, attribute(cell, key), sum(attribute(kits.cell(other), key) for other in used)))
+
+    # an input that drives two kit cells meets the sum of their pin capacitances
+    for pin in inputs:
+        theirs = sum(
+            attribute(kits.cell(equivalent.stages[0].cell).one("pin", equivalent.pins[pin]), "capacitance")
+            for equivalent in EQUIVALENTS[name]
+        )
+        rows.append((f"{pin} capacitance", "fF", attribute(cell.one("pin", pin), "capacitance"), theirs))
+
+    return [(figure, unit, ours * SCALE[unit], theirs * SCALE[unit]) for figure, unit, ours, theirs in rows]
+
+
+def table(name, corner, rows):
+    lines = [f"{name} at {corner}"]
+    for equivalent in EQUIVALENTS[name]:
+        cells = " into ".join(stage.cell for stage in equivalent.stages)
+        pins = ", ".join(f"{pin} to {other}" for pin, other in equivalent.pins.items())
+        lines.append(f"kit {equivalent.output}: {cells}, {pins}")
+
+    labels = [f"{figure} ({unit})" for figure, unit, _, _ in rows]
+    width = max(len(label) for label in labels + ["figure"])
+    lines.append(f"{'figure':<{width}}  {'sipitch':>10}  {'kit':>10}  {'ratio':>7}")
+    for label, (_, unit, ours, theirs) in zip(labels, rows):
+        places = DECIMALS[unit]
+        ratio = f"{ours / theirs:.3f}" if theirs else "none"
+        lines.append(f"{label:<{width}}  {ours:>10.{places}f}  {theirs:>10.{places}f}  {ratio:>7}")
+    return lines
+
+
+def report(cells, corners, lib_dir):
+    for name in cells:
+        if name not in EQUIVALENTS:
+            raise DatasheetError(f"{name} has no kit equivalent (the cells are {', '.join(EQUIVALENTS)})")
+    corners = list(dict.fromkeys(corners))
+    for corner in corners:
+        kit.corner(corner)
+    needed = list(dict.fromkeys(
+        stage.cell for name in cells for equivalent in EQUIVALENTS[name] for stage in equivalent.stages
+    ))
+
+    sources = {}
+    for corner in corners:
+        ours = Path(lib_dir) / f"sipitch__{corner}.lib"
+        theirs = KIT_LIBRARY / f"sky130_fd_sc_hd__{corner}.lib"
+        sources[corner] = (
+            sipitch_library(read_text(ours, ours), ours.name),
+            kit_library(read_text(kit.pdk_root() / theirs, f"PDK_ROOT/sky130A/{theirs}"), needed, theirs.name),
+        )
+
+    names = " ".join(source.name for pair in sources.values() for source in pair)
+    lines = [f"libraries {names}, input slew {SLEW_NS:g} ns, output load {LOAD_PF:g} pF"]
+    for name in cells:
+        for corner in corners:
+            lines += ["", *table(name, corner, figures(name, *sources[corner], kit.corner(corner)[2]))]
+    return lines
+
+
+def run(cells, corners, lib_dir):
+    try:
+        lines = report(cells, corners, lib_dir)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"sipitch datasheet: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0

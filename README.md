@@ -10,10 +10,10 @@ Two commands do all the set-up on a machine with the tools listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view from source (schematic netlists, GDS, LEF), runs the calibration and the sign-off, then prints `signoff/pending` |
+| `make` | builds every view from source (schematic netlists, GDS, LEF, extracted netlists, Liberty at both corners and the Verilog models), runs the calibration and the sign-off, then prints `signoff/pending` |
 | `make test` | installs the `sipitch` package and pytest into `build/venv` and runs the tests |
 
-`.ci/run` installs the Debian packages it needs, runs `make test`, builds the views, runs the calibration at both corners and runs the sign-off. It exits non-zero when a test or the calibration fails, or when the sign-off verdict is FAIL or ERROR.
+`.ci/run` installs the Debian packages it needs, runs `make test`, builds the views, runs the calibration at both corners, characterises the cells and writes their Verilog models, and runs the sign-off. It exits non-zero when a test, the calibration or the characterisation fails, or when the sign-off verdict is FAIL or ERROR.
 
 Some tests simulate with the kit's models and extract the kit's inv_1 in Magic, so `make test` needs the tools below and `$PDK_ROOT` as well.
 
@@ -29,10 +29,10 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 
 | Cell | Function | Status |
 |---|---|---|
-| sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | drawn |
-| sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | drawn |
+| sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 
-The other cells of the plan, the datapaths, the characterisation and the routed block are not built yet. Each of them has a row in `signoff/pending`.
+The other cells of the plan, the datapaths and the routed block are not built yet. Each of them has a row in `signoff/pending`.
 
 ## Where the results are
 
@@ -40,7 +40,9 @@ The other cells of the plan, the datapaths, the characterisation and the routed 
 |---|---|
 | cell sources (schematic, symbol, layout) | `cells/NAME/` |
 | committed abstracts | `lef/` |
-| cell sizes, areas and the kit's equivalents | `doc/cells.rst` |
+| committed Liberty, one file a corner (`sipitch characterise`, from the netlists of `signoff extract`) | `lib/` |
+| Verilog models with delays from the typical Liberty (`sipitch verilog`) | `cells/NAME/NAME.v` |
+| cell sizes, areas, delays, energy and leakage beside the kit's equivalents | `doc/cells.rst`; `make datasheet` prints the figures |
 | the kit's inv_1 against the published figures, and Cg, Rn and Rp at each corner | `doc/calibration.rst`; `make calibrate` prints both tables and writes `build/calibration.json` |
 | the design review and what covers each finding | `doc/design_review.rst` |
 | CI stage times | `doc/ci.rst` |
