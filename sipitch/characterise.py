@@ -168,7 +168,7 @@ def deck(cell, corner, netlist, points):
         columns += ["i(vvpwr)", "i(vvpb)", f"i(v{nets[point.related]})"]
         lines.append(f"wrdata point{number}.txt " + " ".join(columns))
         lines.append("destroy all")
-    # leakage from every source, each input state at the default gmin
+    # leakage from every source, each input state
     for number, state in enumerate(cell.states()):
         for name, level in state.items():
             lines.append(f"alter @v{nets[name]}[pwl] = [ 0 {level * vdd} 1 {level * vdd} ]")
@@ -235,17 +235,16 @@ def integral(times, values, start=None, end=None):
     return total
 
 
-def supply_energy(times, supply_current, t_edge, vdd):
-    """energy from the supplies over the run, less the leakage before and after the edge"""
+def supply_energy(times, supply_current, t_edge, vdd, leakage_before, leakage_after):
+    """energy from the supplies over the run, less the DC leakage of the states before and after the edge"""
     power = [-vdd * current for current in supply_current]
     total = integral(times, power)
-    leakage = power[0] * (t_edge - times[0]) + power[-1] * (times[-1] - t_edge)
-    return total - leakage
+    return total - leakage_before * (t_edge - times[0]) - leakage_after * (times[-1] - t_edge)
 
 
-def internal_energy(times, supply_current, t_edge, vdd, load, output_edge):
+def internal_energy(times, supply_current, t_edge, vdd, leakage_before, leakage_after, load, output_edge):
     """the supplies' energy less the load's C V^2 where they charge it"""
-    energy = supply_energy(times, supply_current, t_edge, vdd)
+    energy = supply_energy(times, supply_current, t_edge, vdd, leakage_before, leakage_after)
     if output_edge == "rise":
         energy -= load * vdd * vdd
     return energy
@@ -259,7 +258,8 @@ def input_charge(times, source_current, input_edge):
 
 # one session
 
-def read_point(path, cell, point, vdd):
+def read_point(path, cell, point, vdd, leakage):
+    """leakage maps each input vector, as a tuple in the order of the inputs, to its DC power"""
     columns = 1 + 1 + len(cell.outputs) + 3
     table = ngspice.table(path, columns)
     times = table[0]
@@ -268,21 +268,23 @@ def read_point(path, cell, point, vdd):
     supply = [a + b for a, b in zip(table[-3], table[-2])]
     source = table[-1]
     t_edge = last_crossing(times, inputs, DELAY_THRESHOLD * vdd, point.edge, "the input")
+    start = point.start()
+    end = dict(start, **{point.related: 1 - start[point.related]})
+    before, after = (leakage[tuple(state[name] for name in cell.inputs)] for state in (start, end))
     result = {"charge": input_charge(times, source, point.edge)}
     if point.output:
         tree = library.parse(cell.outputs[point.output])
-        start = library.evaluate(tree, point.start())
-        output_edge = "fall" if start else "rise"
+        output_edge = "fall" if library.evaluate(tree, start) else "rise"
         delay, slew = delay_and_slew(times, inputs, outputs[point.output], point.edge, output_edge, vdd,
                                      f"{point.output} at {path.name}")
         result.update(
             output_edge=output_edge,
             delay=delay,
             slew=slew,
-            energy=internal_energy(times, supply, t_edge, vdd, point.load * 1e-12, output_edge),
+            energy=internal_energy(times, supply, t_edge, vdd, before, after, point.load * 1e-12, output_edge),
         )
     else:
-        result["energy"] = supply_energy(times, supply, t_edge, vdd)
+        result["energy"] = supply_energy(times, supply, t_edge, vdd, before, after)
     return result
 
 
@@ -292,13 +294,18 @@ def session(cell, corner, netlist, folder):
     capacitance = capacitance_points(cell)
     points = timing + capacitance
     output = ngspice.run(deck(cell, corner, netlist, points), folder, cell.name)
-    results = [read_point(Path(folder) / f"point{number}.txt", cell, point, vdd) for number, point in enumerate(points)]
     states = list(cell.states())
-    leakage = ngspice.figures(output, [f"leakage{number}" for number in range(len(states))])
+    figures = ngspice.figures(output, [f"leakage{number}" for number in range(len(states))])
+    leakage = [(state, figures[f"leakage{number}"]) for number, state in enumerate(states)]
+    by_vector = {tuple(state.values()): value for state, value in leakage}
+    results = [
+        read_point(Path(folder) / f"point{number}.txt", cell, point, vdd, by_vector)
+        for number, point in enumerate(points)
+    ]
     return {
         "timing": list(zip(timing, results[: len(timing)])),
         "capacitance": list(zip(capacitance, results[len(timing) :])),
-        "leakage": [(state, leakage[f"leakage{number}"]) for number, state in enumerate(states)],
+        "leakage": leakage,
         "vdd": vdd,
     }
 

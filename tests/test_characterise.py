@@ -81,29 +81,38 @@ def test_output_that_never_moves_fails():
 
 def test_supply_energy_of_a_current_pulse():
     times = [0.0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 3e-9]
+    # 100 uA drawn from the supply for 1 ns on top of 1 nA of leakage: 1.8e-13 J
     leakage = -1e-9
-    # 100 uA drawn from the supply for 1 ns on top of the leakage: 1.8e-13 J
     current = [leakage, leakage, leakage - 1e-4, leakage - 1e-4, leakage, leakage]
-    energy = characterise.supply_energy(times, current, 1.5e-9, VDD)
-    assert energy == pytest.approx(1.8e-13, rel=1e-6)
+    energy = characterise.supply_energy(times, current, 1.5e-9, VDD, VDD * 1e-9, VDD * 1e-9)
+    assert energy == pytest.approx(1.8e-13, rel=1e-6, abs=0)
+
+
+def test_leakage_is_taken_from_the_states_not_from_the_end_of_the_run():
+    # the output is still charging when the run ends: that current is no leakage
+    times = [0.0, 1e-9, 2e-9]
+    current = [0.0, -1e-4, -1e-6]
+    energy = characterise.supply_energy(times, current, 1e-9, VDD, 0.0, 0.0)
+    assert energy == pytest.approx(VDD * (1e-4 * 1e-9 + 1e-6 * 0.5e-9), rel=1e-9, abs=0)
 
 
 def test_internal_energy_takes_the_load_off_a_rising_output_only():
     times = [0.0, 1e-9, 2e-9]
     current = [0.0, -1e-4, 0.0]
-    total = characterise.supply_energy(times, current, 1e-9, VDD)
+    total = characterise.supply_energy(times, current, 1e-9, VDD, 0.0, 0.0)
     load = 5e-15
-    rise = characterise.internal_energy(times, current, 1e-9, VDD, load, "rise")
-    fall = characterise.internal_energy(times, current, 1e-9, VDD, load, "fall")
-    assert fall == pytest.approx(total)
-    assert rise == pytest.approx(total - load * VDD * VDD)
+    rise = characterise.internal_energy(times, current, 1e-9, VDD, 0.0, 0.0, load, "rise")
+    fall = characterise.internal_energy(times, current, 1e-9, VDD, 0.0, 0.0, load, "fall")
+    assert total == pytest.approx(1.8e-13, rel=1e-9, abs=0)
+    assert fall == pytest.approx(total, rel=1e-9, abs=0)
+    assert rise == pytest.approx(total - load * VDD * VDD, rel=1e-9, abs=0)
 
 
 def test_input_charge_is_positive_on_both_edges():
     times = [0.0, 1e-9, 2e-9]
     # a source gives charge with a negative current, and takes it back with a positive one
-    assert characterise.input_charge(times, [0.0, -2e-6, 0.0], "rise") == pytest.approx(2e-15)
-    assert characterise.input_charge(times, [0.0, 2e-6, 0.0], "fall") == pytest.approx(2e-15)
+    assert characterise.input_charge(times, [0.0, -2e-6, 0.0], "rise") == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert characterise.input_charge(times, [0.0, 2e-6, 0.0], "fall") == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 # the slowest side state
@@ -211,25 +220,28 @@ def hand_and_characterised(tmp_path_factory):
     point = characterise.Point("REQ", "rise", (("KILL_IN", 0),), 0.05, 0.005, "GRANT")
     folder = work / "tool"
     output = ngspice.run(characterise.deck(PRIO, "tt_025C_1v80", work / "sip_prio_1.spice", [point]), folder, "tool")
-    result = characterise.read_point(folder / "point0.txt", PRIO, point, VDD)
-    leakage = ngspice.figures(output, ["leakage2"])["leakage2"]
+    names = [f"leakage{number}" for number in range(4)]
+    leakage = ngspice.figures(output, names)
+    by_vector = {tuple(state.values()): leakage[name] for state, name in zip(PRIO.states(), names)}
+    result = characterise.read_point(folder / "point0.txt", PRIO, point, VDD, by_vector)
     figures = ngspice.figures(hand, ["delay", "slew", "energy", "leakage"])
-    return figures, result, leakage
+    return figures, result, leakage["leakage2"]
 
 
 def test_table_point_against_a_hand_written_deck(hand_and_characterised):
     hand, result, _ = hand_and_characterised
     assert result["output_edge"] == "rise"
-    assert result["delay"] == pytest.approx(hand["delay"], rel=0.01, abs=1e-12)
-    assert result["slew"] == pytest.approx(hand["slew"], rel=0.02, abs=1e-12)
-    assert result["energy"] == pytest.approx(hand["energy"], rel=0.03)
+    assert result["delay"] == pytest.approx(hand["delay"], rel=0.01, abs=0)
+    assert result["slew"] == pytest.approx(hand["slew"], rel=0.01, abs=0)
+    # the hand-written deck keeps the leakage in its energy
+    assert result["energy"] == pytest.approx(hand["energy"], rel=0.02, abs=0)
 
 
 def test_leakage_against_a_hand_written_deck(hand_and_characterised):
     # state 2 is REQ high and KILL_IN low
     assert list(PRIO.states())[2] == {"REQ": 1, "KILL_IN": 0}
     hand, _, leakage = hand_and_characterised
-    assert leakage == pytest.approx(hand["leakage"], rel=0.01)
+    assert leakage == pytest.approx(hand["leakage"], rel=0.01, abs=0)
 
 
 # pin capacitance by hand
@@ -283,6 +295,9 @@ def test_garbled_netlist_writes_no_liberty(project, capsys):
     assert no_liberty(project)
 
 
+LEAKAGE = "".join(f"leakage{number} = 1e-11\n" for number in range(4))
+
+
 def failing_run(message):
     def fake(deck, folder, name="deck", init=None):
         raise ngspice.SimulationError(message)
@@ -297,7 +312,7 @@ def test_non_converged_run_writes_no_liberty(project, monkeypatch, capsys):
 
 
 def test_missing_waveform_writes_no_liberty(project, monkeypatch, capsys):
-    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name="deck", init=None: "leakage0 = 1e-11\n")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name="deck", init=None: LEAKAGE)
     assert run(project) == 1
     assert "no waveform" in capsys.readouterr().out
     assert no_liberty(project)
@@ -309,7 +324,7 @@ def test_garbled_waveform_writes_no_liberty(project, monkeypatch, capsys):
         folder.mkdir(parents=True, exist_ok=True)
         for number in range(len(re.findall(r"^wrdata", deck, re.MULTILINE))):
             (folder / f"point{number}.txt").write_text("0 0 1.8 0 0 0 zero\n1e-9 1.8 0 0 0 0 0\n")
-        return ""
+        return LEAKAGE
     monkeypatch.setattr(ngspice, "run", garbled)
     assert run(project) == 1
     assert "is not a number" in capsys.readouterr().out

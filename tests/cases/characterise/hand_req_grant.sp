@@ -1,5 +1,6 @@
 * REQ rising into sip_prio_1 with KILL_IN low, GRANT loaded with 5 fF, at tt
 .include "sip_prio_1.spice"
+.temp 25
 xdut req kill_in grant kill_out_n vpwr 0 vpwr 0 sip_prio_1
 vdd vpwr 0 1.8
 vkill kill_in 0 0
