@@ -44,7 +44,285 @@ The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_u
      - 10.01
      - 0.88
 
-The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and the pair for sip_prio_1 has ten devices against ten. Areas alone say nothing yet about speed; delay, energy and leakage beside the kit's follow with the characterisation.
+The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and the pair for sip_prio_1 has ten devices against ten. Delay, energy and leakage beside the kit's are in the next two sections.
+
+Characterisation
+----------------
+
+``sipitch characterise`` writes ``lib/sipitch__tt_025C_1v80.lib`` and ``lib/sipitch__ss_100C_1v60.lib``, NLDM Liberty with the header conventions of sky130_fd_sc_hd (delay at 50%, slew from 20 to 80%, ns, pF, nW and pJ). It simulates the netlist that ``signoff extract`` writes (``build/extracted/NAME.spice``, Magic's extraction with wiring capacitance), with the kit's ``libs.tech/combined/sky130.lib.spice`` at the process of each corner, its temperature and its supply. One ngspice session covers one cell at one corner, with one thread and its own run folder. The extracted netlists hold only kit MOSFETs and plain capacitors, and the characteriser refuses any other element, so the high resistor and capacitor corners of ss_100C_1v60 do not enter.
+
+Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns). The loads run geometrically from 0.5 fF to the output's max_capacitance. The input is a straight ramp from the DC operating point, 0 to 100% in the slew divided by 0.6, and each table point is a transient of its own. A run lasts until the output has settled within 2% of its rail, and a run where it has not fails the characterisation. For an output that depends on several inputs, each arc is simulated in every side state where the output follows the input (no arc carries a ``when``), and each delay and slew entry holds the slowest side state. The arc's energy is the mean over its side states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - pin capacitance
+     - charge drawn from the input's source over the run, divided by the supply, at a slew of 0.0531 ns with 0.5 fF on each output, averaged over every state of the other inputs; ``rise_capacitance`` and ``fall_capacitance`` for each edge, ``capacitance`` their mean
+   * - internal energy
+     - energy from VPWR and VPB over the run, less the DC leakage of the starting state up to the input's 50% point and of the final state after it, less C V^2 of the load on a rising output (in pJ, the ``rise_power`` and ``fall_power`` tables)
+   * - leakage
+     - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
+   * - max_capacitance
+     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1
+   * - Verilog delay
+     - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
+
+The kit's Liberty takes half of the load's C V^2 off each edge, so that its fall energies turn negative at large loads. Here the whole C V^2 comes off the rising edge. The sum of the rise and fall energy is the same in both conventions, and only that sum is compared below. When an input edge switches both outputs of sip_prio_1 (REQ with KILL_IN low), the energy of the event appears in the tables of GRANT and of KILL_OUT_N, so a power tool that adds the two counts it twice.
+
+Leakage is a few pW. ngspice's default gmin of 1e-12 S puts up to 1.8 pA across every junction, which gave 6.5 to 34 pW for the states of these cells in the first characterisation run (2026-12-20), so the characterisation and the sign-off (``[spice]`` in ``signoff/sipitch.toml``) both run at a gmin of 1e-15 S.
+
+signoff re-simulates the delays, slews, pin capacitances, leakage and energy, and in the sign-off of ``.ci/run`` on a clean clone of commit d29280f (2026-12-20) its 88 arcs items, 13 logic items, 30 liberty items and the ``[[rebuilt]]`` comparisons of ``lib/`` and ``cells/*/*.v`` passed. The tests compare one table point with a hand-written ngspice deck (``tests/cases/characterise/hand_req_grant.sp``) on the schematic devices of sip_prio_1 (REQ rising, KILL_IN low, 50 ps slew, 5 fF). In one run of both decks on 2026-12-20 at commit d29280f, the characteriser gave 259.8 ps delay, 281.5 ps slew, 1.400 fJ and 3.058 pW in the REQ high state against 259.5 ps, 280.3 ps, 1.418 fJ (with 3 ns of leakage in it) and 3.058 pW from the deck. The committed REQ capacitance of sip_prio_1 (4.558 fF) is 1.24 times the hand figure of its 3.30 um of gate at the calibration's 1.111 fF/um, which leaves out the wiring and the gate-drain overlap.
+
+Beside the kit
+--------------
+
+The tables below are the output of ``make datasheet`` on the committed Liberty of commit d29280f, which reads both libraries and interpolates every table at an input slew of 0.122474 ns and a load of 5 fF. The kit's equivalents are built from its Liberty: maj3_1 driving inv_1 for sip_maj3i_1 (the inverter's input capacitance loads maj3_1, and the inverter sees the slew that maj3_1 gives it), nor2b_1 for GRANT and nor2_1 for KILL_OUT_N of sip_prio_1. The energy of the kit's pair includes C V^2 of the net between its two cells, which neither cell's table holds. An input capacitance of sip_prio_1 is compared with the sum of the two kit pins that the input would drive.
+
+sip_maj3i_1 is faster than maj3_1 with inv_1 at 5 fF (0.56 to 0.69 times the delay at tt, 0.41 to 0.54 at ss) and draws 0.25 to 0.37 times the energy, but its output has no buffer, so its transitions are 2.9 to 5.1 times slower. Its two-high stacks of 0.63 um pFETs set the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - A to CO_N cell_rise (ps)
+     - 274.5
+     - 431.0
+     - 393.4
+     - 872.5
+   * - A to CO_N cell_fall (ps)
+     - 127.1
+     - 207.8
+     - 202.1
+     - 386.6
+   * - A to CO_N rise_transition (ps)
+     - 261.6
+     - 53.0
+     - 384.5
+     - 87.1
+   * - A to CO_N fall_transition (ps)
+     - 93.7
+     - 30.2
+     - 165.5
+     - 55.6
+   * - A to CO_N rise plus fall energy (fJ)
+     - 11.48
+     - 38.80
+     - 9.43
+     - 30.64
+   * - B to CO_N cell_rise (ps)
+     - 282.1
+     - 410.1
+     - 406.7
+     - 860.7
+   * - B to CO_N cell_fall (ps)
+     - 124.2
+     - 206.4
+     - 203.4
+     - 374.1
+   * - B to CO_N rise_transition (ps)
+     - 261.2
+     - 53.4
+     - 384.4
+     - 86.6
+   * - B to CO_N fall_transition (ps)
+     - 93.6
+     - 30.3
+     - 165.5
+     - 57.0
+   * - B to CO_N rise plus fall energy (fJ)
+     - 12.84
+     - 35.22
+     - 10.46
+     - 28.91
+   * - CI to CO_N cell_rise (ps)
+     - 255.9
+     - 430.9
+     - 366.0
+     - 885.0
+   * - CI to CO_N cell_fall (ps)
+     - 121.8
+     - 217.8
+     - 192.2
+     - 396.8
+   * - CI to CO_N rise_transition (ps)
+     - 269.2
+     - 52.9
+     - 399.2
+     - 84.8
+   * - CI to CO_N fall_transition (ps)
+     - 95.9
+     - 30.2
+     - 164.0
+     - 55.6
+   * - CI to CO_N rise plus fall energy (fJ)
+     - 9.79
+     - 38.98
+     - 8.13
+     - 32.26
+   * - leakage (pW)
+     - 2.03
+     - 7.42
+     - 3.31
+     - 7700.39
+   * - area (um2)
+     - 10.010
+     - 13.763
+     - 10.010
+     - 13.763
+   * - A capacitance (fF)
+     - 3.258
+     - 2.745
+     - 3.183
+     - 2.632
+   * - B capacitance (fF)
+     - 3.535
+     - 2.538
+     - 3.448
+     - 2.445
+   * - CI capacitance (fF)
+     - 2.001
+     - 3.052
+     - 1.971
+     - 2.959
+
+The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, and its transitions 0.83 to 1.25 times. GRANT rises 1.8 times slower than nor2b_1, because its pull-up is a two-high stack of 0.42 um pFETs. A REQ edge switches both outputs here, so its 28.6 fJ at tt compares with the 19.0 fJ of nor2b_1 and nor2_1 together, not with either alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - REQ to GRANT cell_rise (ps)
+     - 312.1
+     - 170.8
+     - 517.5
+     - 286.2
+   * - REQ to GRANT cell_fall (ps)
+     - 139.7
+     - 170.4
+     - 192.7
+     - 304.6
+   * - REQ to GRANT rise_transition (ps)
+     - 310.3
+     - 123.5
+     - 510.1
+     - 207.0
+   * - REQ to GRANT fall_transition (ps)
+     - 47.7
+     - 42.7
+     - 78.0
+     - 83.1
+   * - REQ to GRANT rise plus fall energy (fJ)
+     - 28.63
+     - 8.83
+     - 23.50
+     - 7.83
+   * - KILL_IN to GRANT cell_rise (ps)
+     - 291.9
+     - 160.1
+     - 467.0
+     - 246.4
+   * - KILL_IN to GRANT cell_fall (ps)
+     - 78.7
+     - 71.2
+     - 113.1
+     - 112.8
+   * - KILL_IN to GRANT rise_transition (ps)
+     - 310.3
+     - 124.0
+     - 510.1
+     - 207.5
+   * - KILL_IN to GRANT fall_transition (ps)
+     - 55.9
+     - 48.3
+     - 75.1
+     - 68.1
+   * - KILL_IN to GRANT rise plus fall energy (fJ)
+     - 5.19
+     - 10.43
+     - 4.49
+     - 8.96
+   * - REQ to KILL_OUT_N cell_rise (ps)
+     - 174.4
+     - 152.2
+     - 239.4
+     - 232.7
+   * - REQ to KILL_OUT_N cell_fall (ps)
+     - 70.8
+     - 72.8
+     - 96.4
+     - 115.9
+   * - REQ to KILL_OUT_N rise_transition (ps)
+     - 144.5
+     - 116.1
+     - 208.2
+     - 194.6
+   * - REQ to KILL_OUT_N fall_transition (ps)
+     - 47.7
+     - 47.6
+     - 57.3
+     - 68.8
+   * - REQ to KILL_OUT_N rise plus fall energy (fJ)
+     - 28.65
+     - 10.15
+     - 23.56
+     - 8.73
+   * - KILL_IN to KILL_OUT_N cell_rise (ps)
+     - 164.3
+     - 138.1
+     - 222.1
+     - 207.7
+   * - KILL_IN to KILL_OUT_N cell_fall (ps)
+     - 65.8
+     - 65.8
+     - 91.3
+     - 106.1
+   * - KILL_IN to KILL_OUT_N rise_transition (ps)
+     - 145.8
+     - 118.0
+     - 209.6
+     - 194.9
+   * - KILL_IN to KILL_OUT_N fall_transition (ps)
+     - 45.7
+     - 45.6
+     - 54.2
+     - 62.4
+   * - KILL_IN to KILL_OUT_N rise plus fall energy (fJ)
+     - 7.43
+     - 5.71
+     - 6.36
+     - 5.22
+   * - leakage (pW)
+     - 5.05
+     - 4.15
+     - 13.16
+     - 5946.95
+   * - area (um2)
+     - 8.758
+     - 10.010
+     - 8.758
+     - 10.010
+   * - REQ capacitance (fF)
+     - 4.558
+     - 3.863
+     - 4.459
+     - 3.799
+   * - KILL_IN capacitance (fF)
+     - 3.544
+     - 4.720
+     - 3.475
+     - 4.726
+
+The kit's ss_100C_1v60 Liberty gives about a thousand times the leakage of its tt_025C_1v80 Liberty, while the same ngspice models give pW at both corners for the cells here. A single ngspice run of the kit's own maj3_1 and inv_1 netlists from ``libs.ref/sky130_fd_sc_hd/spice`` with these models at ss_100C_1v60 and a gmin of 1e-15 S (2026-12-20, outside ``make``) gave 5.8 and 7.9 pW in two input states, against 7.7 nW in the kit's Liberty. The leakage comparison at ss is therefore one of models, not of cells.
 
 sip_maj3i_1
 -----------

@@ -1,4 +1,3 @@
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -67,7 +66,7 @@ def netlist_ports(text, cell):
         raise CharacterisationError(f"{cell} has ports {' '.join(ports)} in its netlist, not {' '.join(expected)}")
     for line in text.splitlines():
         fields = line.split()
-        if not fields or fields[0][0] in "*.+" or fields[0][0] in "Cc":
+        if not fields or fields[0][0] in "*.+Cc":
             continue
         if fields[0][0] in "Xx" and any(field in DEVICES for field in fields):
             continue

@@ -6,13 +6,16 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 TOKEN = re.compile(r"\s*(?:([A-Z][A-Z0-9_]*)|([!&|^()]))")
 
+# binary operators from the loosest to the tightest
+BINARY = ("|", "^", "&")
+
 
 class FunctionError(ValueError):
     pass
 
 
 def parse(text):
-    """a Liberty function (! & ^ |, in rising precedence of binding: | lowest) as a tree of tuples"""
+    """a Liberty function of !, &, ^ and | as a tree of tuples"""
     tokens = []
     position = 0
     text = text.rstrip()
@@ -22,33 +25,19 @@ def parse(text):
             raise FunctionError(f"cannot read {text[position:]!r} in {text!r}")
         tokens.append(match.group(1) or match.group(2))
         position = match.end()
-    tree, rest = _parse_or(tokens, text)
+    tree, rest = _parse_binary(tokens, text)
     if rest:
         raise FunctionError(f"unexpected {rest[0]!r} in {text!r}")
     return tree
 
 
-def _parse_or(tokens, text):
-    left, tokens = _parse_xor(tokens, text)
-    while tokens[:1] == ["|"]:
-        right, tokens = _parse_xor(tokens[1:], text)
-        left = ("|", left, right)
-    return left, tokens
-
-
-def _parse_xor(tokens, text):
-    left, tokens = _parse_and(tokens, text)
-    while tokens[:1] == ["^"]:
-        right, tokens = _parse_and(tokens[1:], text)
-        left = ("^", left, right)
-    return left, tokens
-
-
-def _parse_and(tokens, text):
-    left, tokens = _parse_not(tokens, text)
-    while tokens[:1] == ["&"]:
-        right, tokens = _parse_not(tokens[1:], text)
-        left = ("&", left, right)
+def _parse_binary(tokens, text, level=0):
+    if level == len(BINARY):
+        return _parse_not(tokens, text)
+    left, tokens = _parse_binary(tokens, text, level + 1)
+    while tokens[:1] == [BINARY[level]]:
+        right, tokens = _parse_binary(tokens[1:], text, level + 1)
+        left = (BINARY[level], left, right)
     return left, tokens
 
 
@@ -59,7 +48,7 @@ def _parse_not(tokens, text):
         operand, tokens = _parse_not(tokens[1:], text)
         return ("!", operand), tokens
     if tokens[0] == "(":
-        inner, tokens = _parse_or(tokens[1:], text)
+        inner, tokens = _parse_binary(tokens[1:], text)
         if tokens[:1] != [")"]:
             raise FunctionError(f"unbalanced parentheses in {text!r}")
         return inner, tokens[1:]
