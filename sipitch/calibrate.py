@@ -520,18 +520,8 @@ def ring_deck(corner, netlist):
     return "\n".join(lines)
 
 
-def rising_crossings(times, values, threshold):
-    found = []
-    for index in range(1, len(times)):
-        v0, v1 = values[index - 1], values[index]
-        if v0 < threshold <= v1:
-            t0, t1 = times[index - 1], times[index]
-            found.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
-    return found
-
-
 def ring_period(times, values, threshold, periods=RING_PERIODS, spread=RING_SPREAD):
-    crossings = rising_crossings(times, values, threshold)
+    crossings = ngspice.crossings(times, values, threshold, "rise")
     # the first lap starts from the initial condition
     intervals = [later - earlier for earlier, later in zip(crossings, crossings[1:])][1:]
     if len(intervals) < periods:

@@ -184,19 +184,8 @@ def deck(cell, corner, netlist, points):
 
 # measurements
 
-def crossings(times, values, level, direction):
-    """times where values cross level going the given way, by linear interpolation"""
-    found = []
-    for index in range(1, len(times)):
-        v0, v1 = values[index - 1], values[index]
-        if (direction == "rise" and v0 < level <= v1) or (direction == "fall" and v0 > level >= v1):
-            t0, t1 = times[index - 1], times[index]
-            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return found
-
-
 def last_crossing(times, values, level, direction, what):
-    found = crossings(times, values, level, direction)
+    found = ngspice.crossings(times, values, level, direction)
     if not found:
         raise CharacterisationError(f"{what} never crosses {level:.4g} V going {direction}")
     return found[-1]

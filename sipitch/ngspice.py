@@ -121,3 +121,14 @@ def table(path, columns):
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SimulationError(f"{path}: time does not increase")
     return found
+
+
+def crossings(times, values, level, direction):
+    """times where values cross level going the given way ("rise" or "fall"), by linear interpolation"""
+    found = []
+    for index in range(1, len(times)):
+        v0, v1 = values[index - 1], values[index]
+        if (direction == "rise" and v0 < level <= v1) or (direction == "fall" and v0 > level >= v1):
+            t0, t1 = times[index - 1], times[index]
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
