@@ -6,6 +6,14 @@ from pathlib import Path
 from . import calibrate, chain, characterise, datasheet, kit, library, verilog
 
 
+def add_corners(parser):
+    parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
+
+
+def add_jobs(parser):
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sipitch")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -17,21 +25,21 @@ def main(argv=None):
     calibrate_parser = commands.add_parser(
         "calibrate", help="extract and time the kit's inv_1, and measure Cg, Rn and Rp at each corner"
     )
-    calibrate_parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
+    add_corners(calibrate_parser)
     calibrate_parser.add_argument("--out", default="build/calibration.json", help="the constants, as JSON")
     calibrate_parser.add_argument("--work", default="build/calibrate", help="run folders")
-    calibrate_parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+    add_jobs(calibrate_parser)
 
     characterise_parser = commands.add_parser(
         "characterise", help="NLDM Liberty of the cells at each corner, from the netlists of signoff extract"
     )
     characterise_parser.add_argument("cells", nargs="+", choices=sorted(library.CELLS), metavar="CELL")
-    characterise_parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
+    add_corners(characterise_parser)
     characterise_parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice")
     characterise_parser.add_argument("--lef", default="lef", help="folder of CELL.lef, for the areas")
     characterise_parser.add_argument("--out", default="build/lib", help="folder of sipitch__CORNER.lib")
     characterise_parser.add_argument("--work", default="build/characterise", help="run folders")
-    characterise_parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+    add_jobs(characterise_parser)
 
     verilog_parser = commands.add_parser(
         "verilog", help="Verilog models of the cells from the cell table, with delays from the typical Liberty"
@@ -45,7 +53,7 @@ def main(argv=None):
     )
     datasheet_parser.add_argument("cells", nargs="+", choices=sorted(datasheet.EQUIVALENTS), metavar="CELL")
     datasheet_parser.add_argument("--lib-dir", default="lib", help="folder of sipitch__CORNER.lib")
-    datasheet_parser.add_argument("--corner", action="append", choices=kit.CORNERS, help="default: every corner")
+    add_corners(datasheet_parser)
 
     args = parser.parse_args(argv)
     if args.command == "chain":
