@@ -12,12 +12,12 @@ Areas and checks below are from the sign-off run named in each section, and devi
 Sizing
 ------
 
-The cells were sized before the calibration existed, from the row template and the li1 routing. Each device is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um). The sizing by logical effort from the calibration's Cg, Rn and Rp for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
+The cells were sized before the calibration existed, from the row template and the li1 routing. Each device is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1, whose pFETs are 0.42 um like its nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. The sizing by logical effort from the calibration's Cg, Rn and Rp for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
 
 Area
 ----
 
-The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19 on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
+The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, and ``sip_inc_1.area_um2`` of the same command run on 2026-12-20, on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,22 @@ The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_u
      - sky130_fd_sc_hd__nor2_1 (1.38 um) with nor2b_1 (2.30 um)
      - 10.01
      - 0.88
+   * - sip_inc_1
+     - 10
+     - 4.60
+     - 12.51
+     - sky130_fd_sc_hd__ha_1 (4.60 um)
+     - 12.51
+     - 1.00
+   * - sip_inc_1
+     - 10
+     - 4.60
+     - 12.51
+     - sky130_fd_sc_hd__xor2_1 (3.22 um) with nand2_1 (1.38 um)
+     - 12.51
+     - 1.00
 
-The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and the pair for sip_prio_1 has ten devices against ten. Delay, energy and leakage beside the kit's are in the next two sections.
+The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. Delay, energy and leakage beside the kit's are in the next two sections.
 
 Characterisation
 ----------------
@@ -65,7 +79,7 @@ Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns).
    * - leakage
      - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
    * - max_capacitance
-     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1
+     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1
    * - Verilog delay
      - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
 
@@ -322,6 +336,272 @@ The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, a
      - 3.475
      - 4.726
 
+The tables of sip_inc_1 are the output of ``make datasheet`` on 2026-12-20, on the Liberty committed with the cell. S is set beside the SUM of ha_1 and the X of xor2_1, and CO_N beside the Y of nand2_1 and beside the COUT of ha_1. COUT is the true carry, so its fall stands beside the rise of CO_N and its rise beside the fall of CO_N, in the rows of CO_N. The kit states each input to an exclusive or as two timing groups, one of each sense, and each figure takes the slower of the two, as the characterisation here takes the slower side state of its one non-unate arc.
+
+Beside ha_1, S is 0.87 to 1.06 times as fast at tt and 0.72 to 0.83 at ss, and CO_N falls 0.68 times as late as COUT rises. CO_N rises in about the time COUT falls at tt, but with a transition four times slower: the 0.42 um pFETs of the NAND2 drive the CO_N pair of the OAI21 and the load with no buffer, where ha_1 has an inverter on its carry. Beside xor2_1 with nand2_1, whose 0.65/1.0 um devices in single gates have no internal stage, sip_inc_1 is 1.4 to 2.2 times slower and loads each input with half the capacitance. An edge of A or CI switches S and CO_N together, and the energy of the event appears in the tables of both outputs, so each energy row here holds the whole cell's event against one kit output's. Leakage is about the same at tt, and the ss leakage of the kit is the model matter described below.
+
+Beside sky130_fd_sc_hd__ha_1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - A to S cell_rise (ps)
+     - 277.5
+     - 319.0
+     - 432.1
+     - 600.7
+   * - A to S cell_fall (ps)
+     - 313.8
+     - 329.7
+     - 507.4
+     - 685.2
+   * - A to S rise_transition (ps)
+     - 73.5
+     - 60.0
+     - 106.0
+     - 102.0
+   * - A to S fall_transition (ps)
+     - 65.2
+     - 64.0
+     - 102.0
+     - 129.2
+   * - A to S rise plus fall energy (fJ)
+     - 26.43
+     - 13.95
+     - 21.38
+     - 9.13
+   * - CI to S cell_rise (ps)
+     - 290.9
+     - 314.7
+     - 452.8
+     - 593.6
+   * - CI to S cell_fall (ps)
+     - 328.9
+     - 311.3
+     - 536.4
+     - 647.6
+   * - CI to S rise_transition (ps)
+     - 73.3
+     - 61.1
+     - 105.5
+     - 104.2
+   * - CI to S fall_transition (ps)
+     - 65.2
+     - 64.3
+     - 101.9
+     - 129.6
+   * - CI to S rise plus fall energy (fJ)
+     - 27.33
+     - 14.04
+     - 22.00
+     - 9.15
+   * - A to CO_N cell_rise (ps)
+     - 206.7
+     - 236.4
+     - 304.2
+     - 447.5
+   * - A to CO_N cell_fall (ps)
+     - 118.1
+     - 173.0
+     - 184.7
+     - 312.3
+   * - A to CO_N rise_transition (ps)
+     - 199.6
+     - 53.2
+     - 309.9
+     - 102.9
+   * - A to CO_N fall_transition (ps)
+     - 96.3
+     - 68.5
+     - 164.6
+     - 114.1
+   * - A to CO_N rise plus fall energy (fJ)
+     - 31.30
+     - 14.54
+     - 25.20
+     - 9.43
+   * - CI to CO_N cell_rise (ps)
+     - 224.5
+     - 219.6
+     - 332.2
+     - 417.6
+   * - CI to CO_N cell_fall (ps)
+     - 118.9
+     - 172.9
+     - 193.7
+     - 304.1
+   * - CI to CO_N rise_transition (ps)
+     - 214.1
+     - 50.9
+     - 330.4
+     - 100.5
+   * - CI to CO_N fall_transition (ps)
+     - 94.5
+     - 68.6
+     - 164.8
+     - 114.1
+   * - CI to CO_N rise plus fall energy (fJ)
+     - 31.75
+     - 14.57
+     - 25.56
+     - 9.42
+   * - leakage (pW)
+     - 6.63
+     - 7.81
+     - 10.51
+     - 9258.79
+   * - area (um2)
+     - 12.512
+     - 12.512
+     - 12.512
+     - 12.512
+   * - A capacitance (fF)
+     - 2.904
+     - 3.026
+     - 2.837
+     - 2.904
+   * - CI capacitance (fF)
+     - 3.481
+     - 2.838
+     - 3.386
+     - 2.742
+
+Beside sky130_fd_sc_hd__xor2_1 (S) with nand2_1 (CO_N):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - A to S cell_rise (ps)
+     - 277.5
+     - 203.5
+     - 432.1
+     - 311.5
+   * - A to S cell_fall (ps)
+     - 313.8
+     - 195.1
+     - 507.4
+     - 332.4
+   * - A to S rise_transition (ps)
+     - 73.5
+     - 154.7
+     - 106.0
+     - 253.0
+   * - A to S fall_transition (ps)
+     - 65.2
+     - 60.8
+     - 102.0
+     - 125.1
+   * - A to S rise plus fall energy (fJ)
+     - 26.43
+     - 16.52
+     - 21.38
+     - 13.90
+   * - CI to S cell_rise (ps)
+     - 290.9
+     - 182.7
+     - 452.8
+     - 312.6
+   * - CI to S cell_fall (ps)
+     - 328.9
+     - 176.4
+     - 536.4
+     - 301.6
+   * - CI to S rise_transition (ps)
+     - 73.3
+     - 154.4
+     - 105.5
+     - 253.1
+   * - CI to S fall_transition (ps)
+     - 65.2
+     - 64.5
+     - 101.9
+     - 126.0
+   * - CI to S rise plus fall energy (fJ)
+     - 27.33
+     - 14.54
+     - 22.00
+     - 12.52
+   * - A to CO_N cell_rise (ps)
+     - 206.7
+     - 101.3
+     - 304.2
+     - 135.9
+   * - A to CO_N cell_fall (ps)
+     - 118.1
+     - 79.0
+     - 184.7
+     - 143.6
+   * - A to CO_N rise_transition (ps)
+     - 199.6
+     - 66.8
+     - 309.9
+     - 97.7
+   * - A to CO_N fall_transition (ps)
+     - 96.3
+     - 58.3
+     - 164.6
+     - 108.4
+   * - A to CO_N rise plus fall energy (fJ)
+     - 31.30
+     - 5.18
+     - 25.20
+     - 4.85
+   * - CI to CO_N cell_rise (ps)
+     - 224.5
+     - 109.8
+     - 332.2
+     - 146.9
+   * - CI to CO_N cell_fall (ps)
+     - 118.9
+     - 80.9
+     - 193.7
+     - 151.8
+   * - CI to CO_N rise_transition (ps)
+     - 214.1
+     - 70.5
+     - 330.4
+     - 104.8
+   * - CI to CO_N fall_transition (ps)
+     - 94.5
+     - 52.8
+     - 164.8
+     - 106.3
+   * - CI to CO_N rise plus fall energy (fJ)
+     - 31.75
+     - 8.66
+     - 25.56
+     - 7.39
+   * - leakage (pW)
+     - 6.63
+     - 6.40
+     - 10.51
+     - 6962.90
+   * - area (um2)
+     - 12.512
+     - 12.512
+     - 12.512
+     - 12.512
+   * - A capacitance (fF)
+     - 2.904
+     - 6.692
+     - 2.837
+     - 6.727
+   * - CI capacitance (fF)
+     - 3.481
+     - 6.663
+     - 3.386
+     - 6.709
+
 The kit's ss_100C_1v60 Liberty gives about a thousand times the leakage of its tt_025C_1v80 Liberty, while the same ngspice models give pW at both corners for the cells here. A single ngspice run of the kit's own maj3_1 and inv_1 netlists from ``libs.ref/sky130_fd_sc_hd/spice`` with these models at ss_100C_1v60 and a gmin of 1e-15 S (2026-12-20, outside ``make``) gave 5.8 and 7.9 pW in two input states, against 7.7 nW in the kit's Liberty. The leakage comparison at ss is therefore one of models, not of cells.
 
 sip_maj3i_1
@@ -507,3 +787,112 @@ The circuit is an inverter on REQ (req_n), a NOR2 of KILL_IN and req_n that give
      - KILL_OUT_N, KILL_IN, VGND
 
 The KILL_OUT_N stage drives the next row's KILL_IN and has the largest single-finger devices that the row template holds (0.65 um nFET, 1.0 um pFET, as in sky130_fd_sc_hd__nor2_1). The GRANT stage leaves the stack and uses 0.42 um devices. The req_n inverter is 0.65/1.0 um because it shares its source diffusions with M7 and M9, and a step in diffusion width there would need more width than the seven sites hold.
+
+sip_inc_1
+---------
+
+One even row of the incrementer. S = A ^ CI and CO_N = !(A & CI). The carry enters on CI and leaves complemented on CO_N, for the next row's sip_incb_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Gate width (um)
+     - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+   * - A
+     - input
+     - 1.68
+     -
+   * - CI
+     - input
+     - 1.68
+     - 4.135 to 4.25, 4.135 to 4.25
+   * - S
+     - output
+     -
+     -
+   * - CO_N
+     - output
+     -
+     - 2.98 and 3.795, 3.40 to 3.795
+
+The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives X = !((A | CI) & CO_N), which is the exclusive nor of A and CI, and an inverter gives S. The NAND2 has A next to CO_N and CI next to VGND, and the OAI21's pull-up has A next to X and CI next to VPWR. This is the netlist of sky130_fd_sc_hd__ha_1 without the inverter that gives its COUT. The order of the devices along the diffusion is the one of ha_1 too (the inverter, then the OAI21 as CO_N, A, CI, then the NAND2 as A, CI), which has two breaks in the nFET diffusion and none in the pFET diffusion. The drawing is this project's own; signoff's ``original`` check compares it with every kit cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Drain, gate, source
+   * - M1
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - CO_N, A, pd_nand
+   * - M2
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_nand, CI, VGND
+   * - M3
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - CO_N, A, VPWR
+   * - M4
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - CO_N, CI, VPWR
+   * - M5
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - xnor, CO_N, pd_oai
+   * - M6
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_oai, A, VGND
+   * - M7
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_oai, CI, VGND
+   * - M8
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - xnor, CO_N, VPWR
+   * - M9
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - xnor, A, pu_oai
+   * - M10
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - pu_oai, CI, VPWR
+   * - M11
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - S, xnor, VGND
+   * - M12
+     - pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - S, xnor, VPWR
+
+The pFETs of the NAND2 and OAI21 are 0.42 um wide and sit at the top of the row (2.065 to 2.485 um), which leaves a band of about 1.4 um between the diffusions for four li1 tracks and polycontacts at three heights. Signal wiring is li1 alone, and li1 is one layer, so a net that joins an nFET drain to a pFET drain cuts the band from bottom to top, and no other li1 net can pass it. Here those nets are xnor, CO_N and S. CO_N leaves the NAND2 on a run under A and CI to the CO_N gate of the OAI21, and loops round the polycontact of the NAND2's CI gate, at the right, to reach the NAND2's pFET drains. The pull-down node pd_oai joins its two contacts over the VGND contact between them.
+
+The devices fit in nine sites (4.14 um). The tenth holds the chain pin of CI. CI must cover y = 0.85 um and y = 1.87 um on one li1 piece, and in this arrangement no li1 path from the CI gates reaches both heights without crossing the CO_N run below them or the loop of CO_N to the right. The CI pin is therefore a li1 wall of its own at the right edge (x = 4.05 to 4.335 um), joined to the NAND2's CI gate by a poly stub that passes under the CO_N loop. Its polycontact sits 0.28 um from the cell edge, because the kit draws npc across its cells to their edges and npc.2 asks 0.27 um between npc shapes of abutting cells. The li1 wiring level and npc.2 took the tenth site. A search outside the project, over the device orders with one diffusion break (eight sites) and a coarse model of the li1 tracks, found no arrangement that wires both chain pins; the model is not exact, so that is no proof that none exists.
+
+sip_incb_1
+----------
+
+Not drawn yet. Its circuit is an inverter giving A_N, a NOR2 giving CO = !(A_N | CI_N) and an AOI21 giving S = !((A_N & CI_N) | CO), twelve devices, the dual of sip_inc_1 with the inverter moved from the output to the input A. The arrangement of sip_inc_1 does not carry over: the inverter's output A_N joins an nFET drain to a pFET drain, which cuts the li1 band, and A_N must reach a gate in the NOR2 and one in the AOI21 while CO crosses from the NOR2 to the AOI21 and CI_N needs a chain pin at both heights. No arrangement that li1 wires has been found yet, and the cell stands in ``signoff/pending``.

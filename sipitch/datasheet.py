@@ -56,6 +56,9 @@ class Equivalent:
     # each sipitch input and the first-stage kit input it drives
     pins: dict
     stages: tuple
+    # the kit's output is the complement of the sipitch output, so that its fall
+    # is set beside the sipitch rise and its rise beside the sipitch fall
+    inverted: bool = False
 
 
 EQUIVALENTS = {
@@ -73,7 +76,27 @@ EQUIVALENTS = {
         Equivalent("GRANT", {"REQ": "B_N", "KILL_IN": "A"}, (Stage("sky130_fd_sc_hd__nor2b_1", "Y", "!(A | !B_N)"),)),
         Equivalent("KILL_OUT_N", {"REQ": "A", "KILL_IN": "B"}, (Stage("sky130_fd_sc_hd__nor2_1", "Y", "!(A | B)"),)),
     ),
+    # the half adder gives the true carry, which is set beside CO_N edge for opposite edge
+    "sip_inc_1": (
+        Equivalent("S", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__ha_1", "SUM", "(A^B)"),)),
+        Equivalent("CO_N", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__ha_1", "COUT", "(A&B)"),), inverted=True),
+    ),
 }
+
+# further sets of kit cells that do the same work, each printed in a table of its own
+ALTERNATIVES = {
+    "sip_inc_1": (
+        (
+            Equivalent("S", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__xor2_1", "X", "(A^B)"),)),
+            Equivalent("CO_N", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__nand2_1", "Y", "!(A&B)"),)),
+        ),
+    ),
+}
+
+
+def comparisons(name):
+    """every set of kit equivalents of a cell, the nearest first"""
+    return (EQUIVALENTS[name], *ALTERNATIVES.get(name, ()))
 
 
 @dataclass
@@ -176,15 +199,17 @@ def output_pin(cell, name):
 
 
 def arc(cell, related, output):
-    """the timing and internal power groups from one input to one output"""
+    """the timing groups and the internal power group from one input to one output; the kit
+    states a non-unate arc as two timing groups, one of each sense"""
     pin = output_pin(cell, output)
-    found = []
-    for kind in ("timing", "internal_power"):
-        groups = [group for group in pin.find(kind) if group.attributes.get("related_pin") == related]
-        if len(groups) != 1:
-            raise LibertyError(f"{cell.arguments[0]}: {len(groups)} {kind} groups from {related} to {output}")
-        found.append(groups[0])
-    return found
+    timings = [group for group in pin.find("timing") if group.attributes.get("related_pin") == related]
+    powers = [group for group in pin.find("internal_power") if group.attributes.get("related_pin") == related]
+    senses = sorted(group.attributes.get("timing_sense") for group in timings)
+    if len(timings) == 2 and senses != ["negative_unate", "positive_unate"] or not 1 <= len(timings) <= 2:
+        raise LibertyError(f"{cell.arguments[0]}: {len(timings)} timing groups from {related} to {output}")
+    if len(powers) != 1:
+        raise LibertyError(f"{cell.arguments[0]}: {len(powers)} internal_power groups from {related} to {output}")
+    return timings, powers[0]
 
 
 def lookup(source, group, kind, slew, load, where):
@@ -202,20 +227,24 @@ def lookup(source, group, kind, slew, load, where):
 def path(source, stages, edge, slew=SLEW_NS, load=LOAD_PF):
     """delay and final transition in ns, internal energy in pJ and the capacitance of the nets inside
     the path in pF, through a chain of (cell, input, output) stages for one edge of the last output;
-    each stage drives the input pin of the next"""
+    each stage drives the input pin of the next. Where an arc has two senses (an exclusive or),
+    the slower of the two gives the delay and the transition, as in the sipitch tables."""
     arcs = [arc(cell, related, output) for cell, related, output in stages]
 
     edges = []
-    for timing, _ in reversed(arcs):
+    for number, (timings, _) in reversed(list(enumerate(arcs))):
         edges.insert(0, edge)
-        sense = timing.attributes.get("timing_sense")
-        if sense == "negative_unate":
+        if number == 0:
+            # the first stage's input edge is never needed, so any sense will do
+            break
+        senses = [timing.attributes.get("timing_sense") for timing in timings]
+        if senses == ["negative_unate"]:
             edge = FLIP[edge]
-        elif sense != "positive_unate":
-            raise LibertyError(f"an arc of the path is {sense}, so the edge through it is not known")
+        elif senses != ["positive_unate"]:
+            raise LibertyError(f"an arc of the path is {' and '.join(senses)}, so the edge through it is not known")
 
     delay = energy = inside = 0.0
-    for number, ((timing, power), edge) in enumerate(zip(arcs, edges)):
+    for number, ((timings, power), edge) in enumerate(zip(arcs, edges)):
         if number + 1 < len(stages):
             following, pin, _ = stages[number + 1]
             stage_load = attribute(following.one("pin", pin), "capacitance")
@@ -224,9 +253,9 @@ def path(source, stages, edge, slew=SLEW_NS, load=LOAD_PF):
             stage_load = load
         cell, related, output = stages[number]
         where = f"{cell.arguments[0]} {related} -> {output}"
-        delay += lookup(source, timing, f"cell_{edge}", slew, stage_load, where)
+        delay += max(lookup(source, timing, f"cell_{edge}", slew, stage_load, where) for timing in timings)
         energy += lookup(source, power, f"{edge}_power", slew, stage_load, where)
-        slew = lookup(source, timing, f"{edge}_transition", slew, stage_load, where)
+        slew = max(lookup(source, timing, f"{edge}_transition", slew, stage_load, where) for timing in timings)
     return delay, slew, energy, inside
 
 
@@ -275,16 +304,18 @@ def check_path(name, equivalent, function, inputs):
             if stage.driven:
                 signals = {stage.driven: output}
             output = library.evaluate(library.parse(stage.function), signals)
-        if output != library.evaluate(expected, state):
-            raise DatasheetError(f"the kit path for {name} {equivalent.output} does not compute {function}")
+        if (output != library.evaluate(expected, state)) != equivalent.inverted:
+            what = f"the complement of {function}" if equivalent.inverted else function
+            raise DatasheetError(f"the kit path for {name} {equivalent.output} does not compute {what}")
 
 
-def figures(name, sipitch, kits, vdd):
-    """(figure, unit, sipitch, kit) rows of one cell at one corner"""
+def figures(name, sipitch, kits, vdd, equivalents=None):
+    """(figure, unit, sipitch, kit) rows of one cell at one corner, beside one set of kit equivalents"""
+    equivalents = EQUIVALENTS[name] if equivalents is None else equivalents
     cell = sipitch.cell(name)
     inputs = input_pins(cell)
     rows = []
-    for equivalent in EQUIVALENTS[name]:
+    for equivalent in equivalents:
         check_kit(kits, equivalent)
         function = output_pin(cell, equivalent.output).attributes.get("function")
         if function is None:
@@ -292,7 +323,10 @@ def figures(name, sipitch, kits, vdd):
         check_path(name, equivalent, function, inputs)
         for related in inputs:
             ours = {edge: path(sipitch, [(cell, related, equivalent.output)], edge) for edge in FLIP}
-            theirs = {edge: path(kits, kit_stages(kits, equivalent, related), edge) for edge in FLIP}
+            theirs = {
+                edge: path(kits, kit_stages(kits, equivalent, related), FLIP[edge] if equivalent.inverted else edge)
+                for edge in FLIP
+            }
             label = f"{related} -> {equivalent.output}"
             for figure, place in (("cell_{}", 0), ("{}_transition", 1)):
                 for edge in FLIP:
@@ -303,7 +337,7 @@ def figures(name, sipitch, kits, vdd):
                         for result in (ours, theirs)]
             rows.append((f"{label} rise plus fall energy", "fJ", *energies))
 
-    used = list(dict.fromkeys(stage.cell for equivalent in EQUIVALENTS[name] for stage in equivalent.stages))
+    used = list(dict.fromkeys(stage.cell for equivalent in equivalents for stage in equivalent.stages))
     for key, figure, unit in (("cell_leakage_power", "leakage", "pW"), ("area", "area", "um2")):
         rows.append((figure, unit, attribute(cell, key), sum(attribute(kits.cell(other), key) for other in used)))
 
@@ -311,19 +345,22 @@ def figures(name, sipitch, kits, vdd):
     for pin in inputs:
         theirs = sum(
             attribute(kits.cell(equivalent.stages[0].cell).one("pin", equivalent.pins[pin]), "capacitance")
-            for equivalent in EQUIVALENTS[name]
+            for equivalent in equivalents
+            if not any(other.stages[0].cell == equivalent.stages[0].cell for other in equivalents[:equivalents.index(equivalent)])
         )
         rows.append((f"{pin} capacitance", "fF", attribute(cell.one("pin", pin), "capacitance"), theirs))
 
     return [(figure, unit, ours * SCALE[unit], theirs * SCALE[unit]) for figure, unit, ours, theirs in rows]
 
 
-def table(name, corner, rows):
+def table(name, corner, rows, equivalents=None):
+    equivalents = EQUIVALENTS[name] if equivalents is None else equivalents
     lines = [f"{name} at {corner}"]
-    for equivalent in EQUIVALENTS[name]:
+    for equivalent in equivalents:
         cells = " into ".join(stage.cell for stage in equivalent.stages)
         pins = ", ".join(f"{pin} to {other}" for pin, other in equivalent.pins.items())
-        lines.append(f"kit {equivalent.output}: {cells}, {pins}")
+        complement = " (its complement, opposite edges set side by side)" if equivalent.inverted else ""
+        lines.append(f"kit {equivalent.output}: {cells}, {pins}{complement}")
 
     labels = [f"{figure} ({unit})" for figure, unit, _, _ in rows]
     width = max(len(label) for label in labels + ["figure"])
@@ -343,7 +380,11 @@ def report(cells, corners, lib_dir):
     for corner in corners:
         kit.corner(corner)
     needed = list(dict.fromkeys(
-        stage.cell for name in cells for equivalent in EQUIVALENTS[name] for stage in equivalent.stages
+        stage.cell
+        for name in cells
+        for equivalents in comparisons(name)
+        for equivalent in equivalents
+        for stage in equivalent.stages
     ))
 
     sources = {}
@@ -358,8 +399,10 @@ def report(cells, corners, lib_dir):
     names = " ".join(source.name for pair in sources.values() for source in pair)
     lines = [f"libraries {names}, input slew {SLEW_NS:g} ns, output load {LOAD_PF:g} pF"]
     for name in cells:
-        for corner in corners:
-            lines += ["", *table(name, corner, figures(name, *sources[corner], kit.corner(corner)[2]))]
+        for equivalents in comparisons(name):
+            for corner in corners:
+                rows = figures(name, *sources[corner], kit.corner(corner)[2], equivalents)
+                lines += ["", *table(name, corner, rows, equivalents)]
     return lines
 
 

@@ -191,6 +191,7 @@ CELLS = {
             {"S": "(A^CI)", "CO_N": "!(A&CI)"},
             chain=("CI", "CO_N"),
             kit_equivalent=("sky130_fd_sc_hd__ha_1",),
+            max_capacitance={"S": 0.13, "CO_N": 0.053},
         ),
         Cell(
             "sip_incb_1",

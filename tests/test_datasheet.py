@@ -252,3 +252,69 @@ def test_kit_maj3_and_inv_delay_is_in_a_sane_band():
     found = {figure: (unit, kit_value) for figure, unit, _, kit_value in rows}
     assert found["CI -> CO_N cell_rise"][0] == "ps"
     assert 50 < found["CI -> CO_N cell_rise"][1] < 1000
+
+
+# an exclusive or, which the kit states as two timing groups of opposite sense
+
+XOR = "sky130_fd_sc_hd__xor2_1"
+XOR_SLOWER = {
+    "cell_rise": [[0.30, 0.50], [0.40, 0.60]],
+    "cell_fall": [[0.01, 0.02], [0.03, 0.04]],
+    "rise_transition": [[0.05, 0.07], [0.09, 0.11]],
+    "fall_transition": [[0.50, 0.70], [0.90, 1.10]],
+}
+
+
+def xor_kit(second_sense="negative_unate"):
+    lines = list(HEAD)
+    cell = kit_cell(XOR, ("A", "B"), "X", "(A^B)", "A", "positive_unate", INV_SLEWS, INV_LOADS, INV_TABLES)
+    # a second timing group from A, slower in cell_rise and fall_transition, faster in the others
+    second = ["            timing () {", '                related_pin : "A";', f'                timing_sense : "{second_sense}";']
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        second += liberty.table(kind, "del_1_7_7", INV_SLEWS, INV_LOADS, XOR_SLOWER[kind], 16)
+    second.append("            }")
+    cell[-2:-2] = second
+    lines += cell
+    lines += kit_cell(INV, ("A",), "Y", "(!A)", "A", "negative_unate", INV_SLEWS, INV_LOADS, INV_TABLES)
+    lines.append("}")
+    return datasheet.kit_library("\n".join(lines), [XOR, INV], "synthetic.lib")
+
+
+def test_an_exclusive_or_takes_the_slower_group_of_each_table():
+    kits = xor_kit()
+    xor = kits.cell(XOR)
+    # at the centre of the grid (slew 0.11 ns, load 0.005 pF): cell_rise 0.25 against 0.45,
+    # rise_transition 0.11 against 0.08, so the second group's delay and the first's transition
+    delay, transition, _, _ = datasheet.path(kits, [(xor, "A", "X")], "rise", slew=0.11, load=0.005)
+    assert delay == pytest.approx(0.45)
+    assert transition == pytest.approx(0.11)
+    # falling: cell_fall 0.045 against 0.025, fall_transition 0.055 against 0.8
+    delay, transition, _, _ = datasheet.path(kits, [(xor, "A", "X")], "fall", slew=0.11, load=0.005)
+    assert delay == pytest.approx(0.045)
+    assert transition == pytest.approx(0.8)
+
+
+def test_an_exclusive_or_after_another_stage_fails():
+    # the inverter's output edge would depend on the sense through the exclusive or
+    kits = xor_kit()
+    stages = [(kits.cell(INV), "A", "Y"), (kits.cell(XOR), "A", "X")]
+    with pytest.raises(LibertyError, match="edge through it is not known"):
+        datasheet.path(kits, stages, "rise")
+
+
+def test_two_timing_groups_of_one_sense_fail():
+    kits = xor_kit(second_sense="positive_unate")
+    with pytest.raises(LibertyError, match="2 timing groups from A to X"):
+        datasheet.path(kits, [(kits.cell(XOR), "A", "X")], "rise")
+
+
+def test_a_complemented_kit_output_is_checked_as_the_complement():
+    inc = datasheet.EQUIVALENTS["sip_inc_1"]
+    carry = next(equivalent for equivalent in inc if equivalent.output == "CO_N")
+    assert carry.inverted
+    datasheet.check_path("sip_inc_1", carry, "!(A&CI)", ["A", "CI"])
+    with pytest.raises(datasheet.DatasheetError, match="does not compute the complement of"):
+        datasheet.check_path("sip_inc_1", carry, "(A&CI)", ["A", "CI"])
+    plain = datasheet.Equivalent("CO_N", carry.pins, carry.stages)
+    with pytest.raises(datasheet.DatasheetError, match="does not compute !\\(A&CI\\)"):
+        datasheet.check_path("sip_inc_1", plain, "!(A&CI)", ["A", "CI"])
