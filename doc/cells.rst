@@ -338,7 +338,7 @@ The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, a
 
 The tables of sip_inc_1 are the output of ``make datasheet`` on 2026-12-20, on the Liberty committed with the cell. S is set beside the SUM of ha_1 and the X of xor2_1, and CO_N beside the Y of nand2_1 and beside the COUT of ha_1. COUT is the true carry, so its fall stands beside the rise of CO_N and its rise beside the fall of CO_N, in the rows of CO_N. The kit states each input to an exclusive or as two timing groups, one of each sense, and each figure takes the slower of the two, as the characterisation here takes the slower side state of its one non-unate arc.
 
-Beside ha_1, S is 0.87 to 1.06 times as fast at tt and 0.72 to 0.83 at ss, and CO_N falls 0.68 times as late as COUT rises. CO_N rises in about the time COUT falls at tt, but with a transition four times slower: the 0.42 um pFETs of the NAND2 drive the CO_N pair of the OAI21 and the load with no buffer, where ha_1 has an inverter on its carry. Beside xor2_1 with nand2_1, whose 0.65/1.0 um devices in single gates have no internal stage, sip_inc_1 is 1.4 to 2.2 times slower and loads each input with half the capacitance. An edge of A or CI switches S and CO_N together, and the energy of the event appears in the tables of both outputs, so each energy row here holds the whole cell's event against one kit output's. Leakage is about the same at tt, and the ss leakage of the kit is the model matter described below.
+Beside ha_1, S takes 0.87 to 1.06 times the delay of SUM at tt and 0.72 to 0.83 times at ss, and CO_N falls in 0.68 times the time that COUT takes to rise at tt. CO_N rises in 0.87 to 1.02 times the time that COUT takes to fall at tt, but with a transition 3.8 to 4.2 times slower: the 0.42 um pFETs of the NAND2 drive the CO_N pair of the OAI21 and the load with no buffer, where ha_1 has an inverter on its carry. Beside xor2_1 with nand2_1, whose 0.65/1.0 um devices in single gates have no internal stage, sip_inc_1 takes 1.3 to 2.3 times the delay at both corners and loads each input with about half the capacitance. An edge of A or CI switches S and CO_N together, and the energy of the event appears in the tables of both outputs, so each energy row here holds the whole cell's event against one kit output's. Leakage is about the same at tt, and the ss leakage of the kit is the model matter described below.
 
 Beside sky130_fd_sc_hd__ha_1:
 
