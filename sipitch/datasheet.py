@@ -76,7 +76,7 @@ EQUIVALENTS = {
         Equivalent("GRANT", {"REQ": "B_N", "KILL_IN": "A"}, (Stage("sky130_fd_sc_hd__nor2b_1", "Y", "!(A | !B_N)"),)),
         Equivalent("KILL_OUT_N", {"REQ": "A", "KILL_IN": "B"}, (Stage("sky130_fd_sc_hd__nor2_1", "Y", "!(A | B)"),)),
     ),
-    # the half adder gives the true carry, which is set beside CO_N edge for opposite edge
+    # the half adder's COUT is the true carry, so each of its edges stands beside the opposite edge of CO_N
     "sip_inc_1": (
         Equivalent("S", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__ha_1", "SUM", "(A^B)"),)),
         Equivalent("CO_N", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__ha_1", "COUT", "(A&B)"),), inverted=True),
@@ -205,7 +205,7 @@ def arc(cell, related, output):
     timings = [group for group in pin.find("timing") if group.attributes.get("related_pin") == related]
     powers = [group for group in pin.find("internal_power") if group.attributes.get("related_pin") == related]
     senses = sorted(group.attributes.get("timing_sense") for group in timings)
-    if len(timings) == 2 and senses != ["negative_unate", "positive_unate"] or not 1 <= len(timings) <= 2:
+    if len(timings) != 1 and senses != ["negative_unate", "positive_unate"]:
         raise LibertyError(f"{cell.arguments[0]}: {len(timings)} timing groups from {related} to {output}")
     if len(powers) != 1:
         raise LibertyError(f"{cell.arguments[0]}: {len(powers)} internal_power groups from {related} to {output}")
@@ -341,13 +341,11 @@ def figures(name, sipitch, kits, vdd, equivalents=None):
     for key, figure, unit in (("cell_leakage_power", "leakage", "pW"), ("area", "area", "um2")):
         rows.append((figure, unit, attribute(cell, key), sum(attribute(kits.cell(other), key) for other in used)))
 
-    # an input that drives two kit cells meets the sum of their pin capacitances
+    # an input that drives two kit cells meets the sum of their pin capacitances, and a kit pin
+    # that serves two outputs (as both outputs of ha_1 do) counts once
     for pin in inputs:
-        theirs = sum(
-            attribute(kits.cell(equivalent.stages[0].cell).one("pin", equivalent.pins[pin]), "capacitance")
-            for equivalent in equivalents
-            if not any(other.stages[0].cell == equivalent.stages[0].cell for other in equivalents[:equivalents.index(equivalent)])
-        )
+        driven = dict.fromkeys((equivalent.stages[0].cell, equivalent.pins[pin]) for equivalent in equivalents)
+        theirs = sum(attribute(kits.cell(other).one("pin", kit_pin), "capacitance") for other, kit_pin in driven)
         rows.append((f"{pin} capacitance", "fF", attribute(cell.one("pin", pin), "capacitance"), theirs))
 
     return [(figure, unit, ours * SCALE[unit], theirs * SCALE[unit]) for figure, unit, ours, theirs in rows]
