@@ -817,7 +817,7 @@ One even row of the incrementer. S = A ^ CI and CO_N = !(A & CI). The carry ente
      -
      - 2.98 and 3.795, 3.40 to 3.795
 
-The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives X = !((A | CI) & CO_N), which is the exclusive nor of A and CI, and an inverter gives S. The NAND2 has A next to CO_N and CI next to VGND, and the OAI21's pull-up has A next to X and CI next to VPWR. This is the netlist of sky130_fd_sc_hd__ha_1 without the inverter that gives its COUT. The order of the devices along the diffusion is the one of ha_1 too (the inverter, then the OAI21 as CO_N, A, CI, then the NAND2 as A, CI), which has two breaks in the nFET diffusion and none in the pFET diffusion. The drawing is this project's own; signoff's ``original`` check compares it with every kit cell.
+The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives X = !((A | CI) & CO_N), which is the exclusive nor of A and CI, and an inverter gives S. The NAND2 has A next to CO_N and CI next to VGND, and the OAI21's pull-up has A next to X and CI next to VPWR. CI, the late input of the carry chain, is thus on the device of the NAND2 that is slower to act (its edge must also move the inner node pd_nand); it is there because the arrangement below needs the NAND2's CI gate at the right edge, where its chain pin is. This is the netlist of sky130_fd_sc_hd__ha_1 without the inverter that gives its COUT. The order of the devices along the diffusion is the one of ha_1 too (the inverter, then the OAI21 as CO_N, A, CI, then the NAND2 as A, CI), which has two breaks in the nFET diffusion and none in the pFET diffusion. The drawing is this project's own; signoff's ``original`` check compares it with every kit cell.
 
 .. list-table::
    :header-rows: 1
