@@ -65,7 +65,7 @@ verilog: $(VERILOG)
 
 # the committed liberty beside the kit's nearest equivalents
 datasheet: | $(VENV)/installed
-	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_prio_1 sip_inc_1 > build/datasheet.txt || { cat build/datasheet.txt; exit 1; }
+	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_prio_1 sip_inc_1 sip_incb_1 > build/datasheet.txt || { cat build/datasheet.txt; exit 1; }
 	@cat build/datasheet.txt
 
 # the kit's inv_1 against the published figures, and cg, rn and rp at each corner

@@ -12,12 +12,12 @@ Areas and checks below are from the sign-off run named in each section, and devi
 Sizing
 ------
 
-The cells were sized before the calibration existed, from the row template and the li1 routing. Each device is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1, whose pFETs are 0.42 um like its nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. The sizing by logical effort from the calibration's Cg, Rn and Rp for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
+The cells were sized before the calibration existed, from the row template and the li1 routing. Each device is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1 and in all of sip_incb_1, whose pFETs are 0.42 um like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. The sizing by logical effort from the calibration's Cg, Rn and Rp for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
 
 Area
 ----
 
-The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, and ``sip_inc_1.area_um2`` of the same command run on 2026-12-20, on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
+The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, and ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,22 @@ The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_u
      - sky130_fd_sc_hd__xor2_1 (3.22 um) with nand2_1 (1.38 um)
      - 12.51
      - 1.00
+   * - sip_incb_1
+     - 11
+     - 5.06
+     - 13.76
+     - sky130_fd_sc_hd__ha_1 (4.60 um)
+     - 12.51
+     - 1.10
+   * - sip_incb_1
+     - 11
+     - 5.06
+     - 13.76
+     - sky130_fd_sc_hd__xnor2_1 (3.22 um) with nor2b_1 (2.30 um)
+     - 15.01
+     - 0.92
 
-The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. Delay, energy and leakage beside the kit's are in the next two sections.
+The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. sip_incb_1 has 14 devices and takes 1.10 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.92 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions; xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
 
 Characterisation
 ----------------
@@ -79,7 +93,7 @@ Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns).
    * - leakage
      - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
    * - max_capacitance
-     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1
+     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1, 24 fF on S and 27 fF on CO of sip_incb_1
    * - Verilog delay
      - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
 
@@ -602,6 +616,222 @@ Beside sky130_fd_sc_hd__xor2_1 (S) with nand2_1 (CO_N):
      - 3.386
      - 6.709
 
+The tables of sip_incb_1 are the output of the same ``make datasheet`` run. Its S and CO are set beside xnor2_1 and nor2b_1, which give the same functions, and S also beside the SUM of ha_1, which is its complement. ha_1 has no output for A & !CI_N.
+
+Beside xnor2_1 and nor2b_1, sip_incb_1 takes 1.0 to 3.2 times the delay, the larger ratios on the rising edges: S rises through two 0.42 um pFETs in series, and CO waits for S (CO = !(CI_N | S), see the section on sip_incb_1), so a falling CI_N reaches CO through two stages in 478 ps at tt. Its inputs load 0.45 (A) and 0.75 (CI_N) times the kit's pins.
+
+Beside sky130_fd_sc_hd__xnor2_1 (S) with nor2b_1 (CO):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - A to S cell_rise (ps)
+     - 416.6
+     - 208.9
+     - 669.8
+     - 318.3
+   * - A to S cell_fall (ps)
+     - 217.2
+     - 167.5
+     - 341.6
+     - 263.7
+   * - A to S rise_transition (ps)
+     - 453.0
+     - 163.1
+     - 736.0
+     - 266.0
+   * - A to S fall_transition (ps)
+     - 98.8
+     - 62.5
+     - 174.1
+     - 125.3
+   * - A to S rise plus fall energy (fJ)
+     - 20.32
+     - 25.37
+     - 16.30
+     - 20.75
+   * - CI_N to S cell_rise (ps)
+     - 375.3
+     - 190.3
+     - 604.6
+     - 288.7
+   * - CI_N to S cell_fall (ps)
+     - 246.2
+     - 163.6
+     - 390.5
+     - 252.4
+   * - CI_N to S rise_transition (ps)
+     - 440.0
+     - 162.9
+     - 715.0
+     - 266.0
+   * - CI_N to S fall_transition (ps)
+     - 102.1
+     - 62.0
+     - 179.2
+     - 126.7
+   * - CI_N to S rise plus fall energy (fJ)
+     - 24.31
+     - 24.91
+     - 19.70
+     - 20.31
+   * - A to CO cell_rise (ps)
+     - 357.9
+     - 170.8
+     - 606.0
+     - 286.2
+   * - A to CO cell_fall (ps)
+     - 343.0
+     - 170.4
+     - 571.7
+     - 304.6
+   * - A to CO rise_transition (ps)
+     - 317.0
+     - 123.5
+     - 521.2
+     - 207.0
+   * - A to CO fall_transition (ps)
+     - 79.3
+     - 42.7
+     - 131.1
+     - 83.1
+   * - A to CO rise plus fall energy (fJ)
+     - 21.73
+     - 8.83
+     - 17.43
+     - 7.83
+   * - CI_N to CO cell_rise (ps)
+     - 478.3
+     - 160.1
+     - 788.1
+     - 246.4
+   * - CI_N to CO cell_fall (ps)
+     - 81.9
+     - 71.2
+     - 116.5
+     - 112.8
+   * - CI_N to CO rise_transition (ps)
+     - 317.2
+     - 124.0
+     - 521.3
+     - 207.5
+   * - CI_N to CO fall_transition (ps)
+     - 58.6
+     - 48.3
+     - 79.5
+     - 68.1
+   * - CI_N to CO rise plus fall energy (fJ)
+     - 31.65
+     - 10.43
+     - 25.73
+     - 8.96
+   * - leakage (pW)
+     - 7.27
+     - 4.25
+     - 7.82
+     - 6958.35
+   * - area (um2)
+     - 13.763
+     - 15.014
+     - 13.763
+     - 15.014
+   * - A capacitance (fF)
+     - 2.734
+     - 5.998
+     - 2.656
+     - 5.853
+   * - CI_N capacitance (fF)
+     - 5.182
+     - 6.929
+     - 5.055
+     - 6.824
+
+Beside sky130_fd_sc_hd__ha_1 (its SUM is the complement of S):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - A to S cell_rise (ps)
+     - 416.6
+     - 329.7
+     - 669.8
+     - 685.2
+   * - A to S cell_fall (ps)
+     - 217.2
+     - 319.0
+     - 341.6
+     - 600.7
+   * - A to S rise_transition (ps)
+     - 453.0
+     - 64.0
+     - 736.0
+     - 129.2
+   * - A to S fall_transition (ps)
+     - 98.8
+     - 60.0
+     - 174.1
+     - 102.0
+   * - A to S rise plus fall energy (fJ)
+     - 20.32
+     - 13.95
+     - 16.30
+     - 9.13
+   * - CI_N to S cell_rise (ps)
+     - 375.3
+     - 311.3
+     - 604.6
+     - 647.6
+   * - CI_N to S cell_fall (ps)
+     - 246.2
+     - 314.7
+     - 390.5
+     - 593.6
+   * - CI_N to S rise_transition (ps)
+     - 440.0
+     - 64.3
+     - 715.0
+     - 129.6
+   * - CI_N to S fall_transition (ps)
+     - 102.1
+     - 61.1
+     - 179.2
+     - 104.2
+   * - CI_N to S rise plus fall energy (fJ)
+     - 24.31
+     - 14.04
+     - 19.70
+     - 9.15
+   * - leakage (pW)
+     - 7.27
+     - 7.81
+     - 7.82
+     - 9258.79
+   * - area (um2)
+     - 13.763
+     - 12.512
+     - 13.763
+     - 12.512
+   * - A capacitance (fF)
+     - 2.734
+     - 3.026
+     - 2.656
+     - 2.904
+   * - CI_N capacitance (fF)
+     - 5.182
+     - 2.838
+     - 5.055
+     - 2.742
+
 The kit's ss_100C_1v60 Liberty gives about a thousand times the leakage of its tt_025C_1v80 Liberty, while the same ngspice models give pW at both corners for the cells here. A single ngspice run of the kit's own maj3_1 and inv_1 netlists from ``libs.ref/sky130_fd_sc_hd/spice`` with these models at ss_100C_1v60 and a gmin of 1e-15 S (2026-12-20, outside ``make``) gave 5.8 and 7.9 pW in two input states, against 7.7 nW in the kit's Liberty. The leakage comparison at ss is therefore one of models, not of cells.
 
 sip_maj3i_1
@@ -895,4 +1125,113 @@ The devices fit in nine sites (4.14 um). The tenth holds the chain pin of CI. CI
 sip_incb_1
 ----------
 
-Not drawn yet. Its circuit is an inverter giving A_N, a NOR2 giving CO = !(A_N | CI_N) and an AOI21 giving S = !((A_N & CI_N) | CO), twelve devices, the dual of sip_inc_1 with the inverter moved from the output to the input A. The arrangement of sip_inc_1 does not carry over: the inverter's output A_N joins an nFET drain to a pFET drain, which cuts the li1 band, and A_N must reach a gate in the NOR2 and one in the AOI21 while CO crosses from the NOR2 to the AOI21 and CI_N needs a chain pin at both heights. No arrangement that li1 wires has been found yet, and the cell stands in ``signoff/pending``.
+One odd row of the incrementer. S = A ^ !CI_N and CO = A & !CI_N. The carry enters complemented on CI_N and leaves true on CO, for the next row's sip_inc_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Gate width (um)
+     - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+   * - A
+     - input
+     - 1.68
+     -
+   * - CI_N
+     - input
+     - 2.52
+     - 4.59 to 4.705, 4.59 to 4.705
+   * - S
+     - output
+     -
+     -
+   * - CO
+     - output
+     -
+     - 0.17 to 0.68, 0.17 to 0.26
+
+The circuit has 14 devices in three gates: a NAND2 gives nand = !(A & CI_N), an OAI21 gives S = !((A | CI_N) & nand), which is the exclusive nor of A and CI_N, and a NOR2 gives CO = !(CI_N | S). The last holds because S equals !A whenever CI_N is low. The NAND2 and OAI21 are those of sip_inc_1 with CI_N in the place of CI, and the NOR2 stands where sip_inc_1 has its output inverter. The order along the diffusion is the NOR2 (S, CI_N), the OAI21 (nand, CI_N, A) and the NAND2 (A, CI_N), with a break in the nFET diffusion between the gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Drain, gate, source
+   * - M1
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - CO, S, VGND
+   * - M2
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - CO, CI_N, VGND
+   * - M3
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - pu_nor, CI_N, VPWR
+   * - M4
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - CO, S, pu_nor
+   * - M5
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - S, nand, pd_oai
+   * - M6
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_oai, A, VGND
+   * - M7
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_oai, CI_N, VGND
+   * - M8
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - S, nand, VPWR
+   * - M9
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - S, CI_N, pu_oai
+   * - M10
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - pu_oai, A, VPWR
+   * - M11
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - nand, A, pd_nand
+   * - M12
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_nand, CI_N, VGND
+   * - M13
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - nand, A, VPWR
+   * - M14
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - nand, CI_N, VPWR
+
+CO is a wall at the left edge that joins the NOR2's drains. S joins its drains over the NOR2's CI_N column, and CI_N crosses under it on a poly stub to a polycontact on the right. The A gates of the OAI21 and the NAND2 share one poly bridge, which carries the A pin. nand runs from the NAND2 to the OAI21 and loops round the polycontact of the NAND2's CI_N gate as CO_N does in sip_inc_1. The CI_N pin is a li1 wall of its own at the right edge (x = 4.505 to 4.79 um), joined to the NAND2's CI_N gate by a poly stub under the nand loop, as in sip_inc_1.
+
+The planned twelve-device form (an inverter giving A_N, a NOR2 giving CO = !(A_N | CI_N) and an AOI21 giving S) would keep the carry to one stage. Its arrangements were worked on paper and each needed one more crossing of a strap or one more li1 track in the band than the row holds: the inverter's output joins an nFET drain to a pFET drain and cuts the band, and A_N must reach a gate of the NOR2 and one of the AOI21 while CI_N needs its pin at both heights. The 14-device form draws, at the cost of a second stage in the carry (478 ps from a falling CI_N to CO at tt and 5 fF, against 225 ps from CI to CO_N in sip_inc_1) and of 0.46 um over sip_inc_1. Without its CI_N wall the devices would fit in 4.54 um, and the wall and the npc spacing to the cell edge (npc.2) take the rest of the eleventh site.

@@ -24,7 +24,7 @@ First round
      - A 0.36 um nFET entered as sky130_fd_pr__nfet_01v8 cannot be simulated (no model bin under 0.42 um at L = 0.15 um), and Magic extracts such an scnfet as sky130_fd_pr__special_nfet_01v8, so LVS reports a device mismatch.
      - high
      - nFETs from 0.36 um to under 0.42 um are special_nfet_01v8 in the schematic.
-     - LVS and a schematic simulation of the first cell with such a device. Not built yet: every nFET of sip_maj3i_1, sip_prio_1 and sip_inc_1 is 0.42 um or wider.
+     - LVS and a schematic simulation of the first cell with such a device. Not built yet: every nFET of sip_maj3i_1, sip_prio_1, sip_inc_1 and sip_incb_1 is 0.42 um or wider.
    * - 3
      - CI passed 60 minutes on a 2-core machine once characterisation, the proof benches, the faults and the logic check of the datapath cells were added.
      - high

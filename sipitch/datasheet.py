@@ -81,6 +81,10 @@ EQUIVALENTS = {
         Equivalent("S", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__ha_1", "SUM", "(A^B)"),)),
         Equivalent("CO_N", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__ha_1", "COUT", "(A&B)"),), inverted=True),
     ),
+    "sip_incb_1": (
+        Equivalent("S", {"A": "A", "CI_N": "B"}, (Stage("sky130_fd_sc_hd__xnor2_1", "Y", "!(A^B)"),)),
+        Equivalent("CO", {"A": "B_N", "CI_N": "A"}, (Stage("sky130_fd_sc_hd__nor2b_1", "Y", "!(A | !B_N)"),)),
+    ),
 }
 
 # further sets of kit cells that do the same work, each printed in a table of its own
@@ -90,6 +94,10 @@ ALTERNATIVES = {
             Equivalent("S", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__xor2_1", "X", "(A^B)"),)),
             Equivalent("CO_N", {"A": "A", "CI": "B"}, (Stage("sky130_fd_sc_hd__nand2_1", "Y", "!(A&B)"),)),
         ),
+    ),
+    # the half adder's SUM is the complement of S here, and it has no output for A & !CI_N
+    "sip_incb_1": (
+        (Equivalent("S", {"A": "A", "CI_N": "B"}, (Stage("sky130_fd_sc_hd__ha_1", "SUM", "(A^B)"),), inverted=True),),
     ),
 }
 

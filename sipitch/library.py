@@ -199,6 +199,7 @@ CELLS = {
             {"S": "(A^!CI_N)", "CO": "(A&!CI_N)"},
             chain=("CI_N", "CO"),
             kit_equivalent=("sky130_fd_sc_hd__ha_1",),
+            max_capacitance={"S": 0.024, "CO": 0.027},
         ),
         Cell(
             "sip_prio_1",

@@ -150,7 +150,7 @@ def test_run_fails_on_unknown_cell(tmp_path, capsys):
 
 @pytest.mark.parametrize(
     "name, pins",
-    [("sip_maj3i_1", ("CI", "CO_N")), ("sip_prio_1", ("KILL_IN", "KILL_OUT_N")), ("sip_inc_1", ("CI", "CO_N"))],
+    [("sip_maj3i_1", ("CI", "CO_N")), ("sip_prio_1", ("KILL_IN", "KILL_OUT_N")), ("sip_inc_1", ("CI", "CO_N")), ("sip_incb_1", ("CI_N", "CO"))],
 )
 def test_real_cell_passes(name, pins):
     assert CELLS[name].chain == pins

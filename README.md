@@ -32,6 +32,7 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 | sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, NAND2, OAI21 and NOR2 | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 
 The other cells of the plan, the datapaths and the routed block are not built yet. Each of them has a row in `signoff/pending`.
 
