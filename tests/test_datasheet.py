@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from sipitch import cli, datasheet, kit, liberty
+from sipitch.library import CELLS
 from sipitch.liberty import LibertyError
 
 REPOSITORY = Path(__file__).parent.parent
@@ -318,3 +319,11 @@ def test_a_complemented_kit_output_is_checked_as_the_complement():
     plain = datasheet.Equivalent("CO_N", carry.pins, carry.stages)
     with pytest.raises(datasheet.DatasheetError, match="does not compute !\\(A&CI\\)"):
         datasheet.check_path("sip_inc_1", plain, "!(A&CI)", ["A", "CI"])
+
+
+@pytest.mark.parametrize("name", sorted(datasheet.EQUIVALENTS))
+def test_every_kit_path_computes_its_cell(name):
+    cell = CELLS[name]
+    for equivalents in datasheet.comparisons(name):
+        for equivalent in equivalents:
+            datasheet.check_path(name, equivalent, cell.outputs[equivalent.output], list(cell.inputs))
