@@ -20,7 +20,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(CORNERS:%=build/lib/sipitch__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views calibrate characterise verilog datasheet signoff test chain pending clean
+.PHONY: all views calibrate characterise verilog datasheet block signoff test chain pending clean
 
 all:
 	@status=0; $(MAKE) --no-print-directory calibrate signoff || status=$$?; \
@@ -35,7 +35,7 @@ build/spice/%.spice: cells/$$*/$$*.sch | build/spice build/log
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; exit 1; }
 
 # abstract and stream from the layout
-build/lef/%.lef: cells/$$*/$$*.mag | build/lef build/gds build/log
+build/lef/%.lef build/gds/%.gds: cells/$$*/$$*.mag | build/lef build/gds build/log
 	printf 'load %s\nlef write %s\ngds write %s\nquit -noprompt\n' $< $@ build/gds/$*.gds \
 		| $(MAGIC) > build/log/magic_$*.log 2>&1
 	@grep -q '^MACRO $*$$' $@ || { echo "magic wrote no MACRO $* in $@"; exit 1; }
@@ -81,7 +81,20 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-signoff: views characterise verilog
+# the routed block: orfs on sky130hd with the committed lef and typical liberty
+BLOCK_RESULTS := build/block/flow/results/sky130hd/sip_block/base
+
+build/block/6_final.odb build/block/6_final.gds &: $(wildcard block/*) $(CELLS:%=lef/%.lef) \
+		lib/sipitch__tt_025C_1v80.lib $(CELLS:%=build/gds/%.gds) | build/log
+	rm -rf build/block
+	mkdir -p build/block/flow
+	MAKEFLAGS= make -C build/block/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		NUM_CORES=$(JOBS) > build/log/block.log 2>&1 || { tail -n 40 build/log/block.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+block: build/block/6_final.odb
+
+signoff: views characterise verilog block
 	signoff run signoff/sipitch.toml
 
 pending:

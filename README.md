@@ -10,10 +10,10 @@ Two commands do all the set-up on a machine with the tools listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view from source (schematic netlists, GDS, LEF, extracted netlists, Liberty at both corners and the Verilog models), runs the calibration and the sign-off, then prints `signoff/pending` |
+| `make` | builds every view from source (schematic netlists, GDS, LEF, extracted netlists, Liberty at both corners and the Verilog models), runs the calibration, places and routes the block, runs the sign-off, then prints `signoff/pending` |
 | `make test` | installs the `sipitch` package and pytest into `build/venv` and runs the tests |
 
-`.ci/run` installs the Debian packages it needs, runs `make test`, builds the views, runs the calibration at both corners, characterises the cells and writes their Verilog models, and runs the sign-off. It exits non-zero when a test, the calibration or the characterisation fails, or when the sign-off verdict is FAIL or ERROR.
+`.ci/run` installs the Debian packages it needs, runs `make test`, builds the views, runs the calibration at both corners, characterises the cells and writes their Verilog models, places and routes the block (`make block`), and runs the sign-off. It exits non-zero when a test, the calibration, the characterisation or the block fails, or when the sign-off verdict is FAIL or ERROR.
 
 Some tests simulate with the kit's models and extract the kit's inv_1 in Magic, so `make test` needs the tools below and `$PDK_ROOT` as well.
 
@@ -23,6 +23,7 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 
 - `signoff`, the project's sign-off command. `signoff run signoff/sipitch.toml` judges the library and its last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - Magic (layout, GDS and LEF), xschem (schematics and their netlists), Netgen and KLayout (used by `signoff`), and ngspice.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with the `openroad` and `yosys` it runs, for the routed block.
 - Python 3.10 or later with `venv`.
 
 ## Cells
@@ -34,7 +35,11 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 | sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, NAND2, OAI21 and NOR2 | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 
-The other cells of the plan, the datapaths and the routed block are not built yet. Each of them has a row in `signoff/pending`.
+The other cells of the plan and the datapaths are not built yet. Each of them has a row in `signoff/pending`.
+
+## Routed block
+
+`block/` holds an OpenROAD-flow-scripts design on the sky130hd platform whose hand-written top (`block/sip_block.v`) chains the four central cells. `make block` places and routes it in `build/block/flow` and copies the final database and GDS to `build/block/6_final.odb` and `build/block/6_final.gds`, which the sign-off judges in its `routed` check. The flow's own `make lvs` is not used. `doc/block.rst` describes the block and its figures.
 
 ## Where the results are
 
@@ -46,6 +51,7 @@ The other cells of the plan, the datapaths and the routed block are not built ye
 | Verilog models with delays from the typical Liberty (`sipitch verilog`) | `cells/NAME/NAME.v` |
 | cell sizes, areas, delays, energy and leakage beside the kit's equivalents | `doc/cells.rst`; `make datasheet` prints the figures |
 | the kit's inv_1 against the published figures, and Cg, Rn and Rp at each corner | `doc/calibration.rst`; `make calibrate` prints both tables and writes `build/calibration.json` |
+| the routed block: cells, core area, wire length and slack | `doc/block.rst`; the flow's reports in `build/block/flow/reports/` |
 | the design review and what covers each finding | `doc/design_review.rst` |
 | CI stage times | `doc/ci.rst` |
 | the datapath rules for the tiler | `doc/datapath.rst` |
