@@ -19,7 +19,7 @@ First round
      - The routed block could not be built until the tiler and the later cells existed. Its top instantiated the 16-bit datapaths, so synthesis stopped at ``hierarchy -check``, and ``routed`` stayed open while more cells were added.
      - high
      - Until the tiler lands, ``block/`` has a hand-written top with chains of the central cells. Every change that adds a row cell adds it to the block.
-     - signoff ``routed``. Not built yet (``sipitch:routed:run`` is pending).
+     - signoff ``routed``, which passes with the four central cells in ``block/`` (``doc/block.rst`` names the run).
    * - 2
      - A 0.36 um nFET entered as sky130_fd_pr__nfet_01v8 cannot be simulated (no model bin under 0.42 um at L = 0.15 um), and Magic extracts such an scnfet as sky130_fd_pr__special_nfet_01v8, so LVS reports a device mismatch.
      - high

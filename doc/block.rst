@@ -1,0 +1,88 @@
+Routed block
+============
+
+The routed block shows that the library's row cells can be placed and routed by OpenROAD next to the kit's cells. It is an OpenROAD-flow-scripts design on the sky130hd platform in ``block/``, read with the committed LEF (``lef/``), the committed typical Liberty (``lib/sipitch__tt_025C_1v80.lib``) and the GDS that Magic writes into ``build/gds/``. ``make block`` runs the flow in ``build/block/flow`` with the cores it is given and copies ``6_final.odb`` and ``6_final.gds`` to ``build/block/``, where the ``[routed]`` views of the sign-off configuration point. The flow's own ``make lvs`` is not used. The sign-off's ``routed`` check runs DRC and LVS on the final GDS.
+
+Design
+------
+
+The top, ``block/sip_block.v``, is written by hand until the tiler exists. It holds three chains of the central cells, with every row in the polarity that the chain rule gives it. The placer is free to put each instance anywhere and in either orientation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Rows
+     - Cells
+     - Ports
+   * - carry
+     - 4
+     - sip_maj3i_1 in every row. The odd rows take A and B through two sky130_fd_sc_hd__inv_1, as the adder's odd rows do, so that the chain leaves true.
+     - ``maj_a[3:0]``, ``maj_b[3:0]``, ``maj_ci``, ``maj_co``
+   * - incrementer
+     - 8
+     - sip_inc_1 in the even rows and sip_incb_1 in the odd rows.
+     - ``inc_a[7:0]``, ``inc_ci``, ``inc_s[7:0]``, ``inc_co``
+   * - arbiter
+     - 4
+     - sip_prio_1 in every row, each followed by an inv_1 that turns KILL_OUT_N back into the next row's KILL_IN. The inverter stands in for sip_priob_1, which is not drawn yet.
+     - ``arb_req[3:0]``, ``arb_kill_in``, ``arb_grant[3:0]``, ``arb_kill_out``
+
+The block is combinational. ``block/constraint.sdc`` bounds every path from an input port to an output port with a virtual clock of 10 ns, input and output delays of 2 ns, a driving cell of sky130_fd_sc_hd__buf_1 on the inputs and 5 fF on the outputs.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - 0 0 45 45, 5 5 40 40 (um)
+     - The platform's met4 and met5 power grid stops with PDN-0185 in a core under about 28.8 um wide and 11 rows high. The core of 35 um gives 12 rows.
+   * - ``PLACE_DENSITY``
+     - 0.35
+     - The cells fill a fifth of the core.
+   * - ``DONT_BUFFER_PORTS``
+     - 1
+     - The ports reach the chain cells directly. A first run without it on 2026-12-20, outside CI, put 38 port buffers (380 um2) into the block, more than the cells themselves.
+   * - ``OR_SEED``
+     - 1
+     - A fixed seed for the placer.
+
+Results
+-------
+
+The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of ad4084d, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - instances, without fill
+     - 38: 16 row cells of the library (four of each central cell), 8 inv_1 and 14 taps
+   * - fill instances
+     - 125
+   * - orientation of the library's cells
+     - 9 in R0 and 7 in MX
+   * - cell area
+     - 227.7 um2 (180.2 um2 of the library's cells, 30.0 um2 of inv_1, 17.5 um2 of taps)
+   * - core area
+     - 1126.1 um2
+   * - utilisation
+     - 20.2%
+   * - wire length
+     - 517 um (met1 139 um, met2 343 um, met3 34 um), 157 vias
+   * - detailed routing violations
+     - 0
+   * - worst setup slack
+     - 3.56 ns, from ``inc_ci`` to ``inc_co`` through the eight incrementer rows (2.44 ns after the 2 ns input delay)
+   * - worst hold slack
+     - 4.10 ns
+   * - sign-off ``routed``
+     - 7 of 7 items. Each central cell is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 200 devices.
+
+The slack comes from OpenSTA in the flow, at the typical corner only, with the parasitics that the flow estimates. The sign-off does not judge the block's timing, antennas or density.
