@@ -36,9 +36,9 @@ build/spice/%.spice: cells/$$*/$$*.sch | build/spice build/log
 
 # abstract and stream from the layout
 build/lef/%.lef build/gds/%.gds: cells/$$*/$$*.mag | build/lef build/gds build/log
-	printf 'load %s\nlef write %s\ngds write %s\nquit -noprompt\n' $< $@ build/gds/$*.gds \
+	printf 'load %s\nlef write %s\ngds write %s\nquit -noprompt\n' $< build/lef/$*.lef build/gds/$*.gds \
 		| $(MAGIC) > build/log/magic_$*.log 2>&1
-	@grep -q '^MACRO $*$$' $@ || { echo "magic wrote no MACRO $* in $@"; exit 1; }
+	@grep -q '^MACRO $*$$' build/lef/$*.lef || { echo "magic wrote no MACRO $* in build/lef/$*.lef"; exit 1; }
 	@test -s build/gds/$*.gds || { echo "magic wrote no build/gds/$*.gds"; exit 1; }
 
 build/spice build/lef build/gds build/log:
