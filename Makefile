@@ -20,7 +20,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(CORNERS:%=build/lib/sipitch__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views calibrate characterise verilog datasheet block signoff test chain pending clean
+.PHONY: all views calibrate characterise verilog datasheet effort ring block signoff test chain pending clean
 
 all:
 	@status=0; $(MAKE) --no-print-directory calibrate signoff || status=$$?; \
@@ -65,8 +65,23 @@ verilog: $(VERILOG)
 
 # the committed liberty beside the kit's nearest equivalents
 datasheet: | $(VENV)/installed
-	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_prio_1 sip_inc_1 sip_incb_1 > build/datasheet.txt || { cat build/datasheet.txt; exit 1; }
+	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_maj3i_2 sip_prio_1 sip_inc_1 sip_incb_1 > build/datasheet.txt \
+		|| { cat build/datasheet.txt; exit 1; }
 	@cat build/datasheet.txt
+
+# logical effort of the cells from the calibration and the extracted netlists
+effort: $(EXTRACTED) build/calibration.json | $(VENV)/installed
+	$(VENV)/bin/sipitch effort $(CELLS) > build/effort.txt || { cat build/effort.txt; exit 1; }
+	@cat build/effort.txt
+
+# rings of sip_maj3i_1 and of maj3_1 with inv_1 at both corners, outside ci
+KIT_RING := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__inv_1
+
+ring: $(EXTRACTED) build/calibration.json | $(VENV)/installed
+	signoff extract signoff/sipitch.toml $(KIT_RING) --out build/ring/extract > build/log/extract_ring.log 2>&1 \
+		|| { cat build/log/extract_ring.log; exit 1; }
+	$(VENV)/bin/sipitch ring --jobs $(JOBS) > build/ring.txt || { cat build/ring.txt; exit 1; }
+	@cat build/ring.txt
 
 # the kit's inv_1 against the published figures, and cg, rn and rp at each corner
 build/calibration.json: $(addprefix sipitch/,calibrate.py ngspice.py kit.py chain.py) | $(VENV)/installed

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import calibrate, chain, characterise, datasheet, kit, library, verilog
+from . import calibrate, chain, characterise, datasheet, effort, kit, library, ring, verilog
 
 
 def add_corners(parser):
@@ -53,7 +53,29 @@ def main(argv=None):
     )
     datasheet_parser.add_argument("cells", nargs="+", choices=sorted(datasheet.EQUIVALENTS), metavar="CELL")
     datasheet_parser.add_argument("--lib-dir", default="lib", help="folder of sipitch__CORNER.lib")
+    datasheet_parser.add_argument("--load", type=float, default=datasheet.LOAD_PF, help="output load in pF")
     add_corners(datasheet_parser)
+
+    effort_parser = commands.add_parser(
+        "effort", help="input capacitance, logical effort and parasitic delay of the cells at each corner"
+    )
+    effort_parser.add_argument("cells", nargs="+", choices=sorted(library.CELLS), metavar="CELL")
+    add_corners(effort_parser)
+    effort_parser.add_argument("--calibration", default="build/calibration.json", help="Cg, Rn and Rp")
+    effort_parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from Magic")
+    effort_parser.add_argument("--schematic", default="build/spice", help="folder of CELL.spice from xschem")
+    effort_parser.add_argument("--work", default="build/effort", help="run folders")
+    effort_parser.add_argument("--load", type=float, help="fF on the chain output: adds the predicted chain delay")
+
+    ring_parser = commands.add_parser(
+        "ring", help="31-stage rings of sip_maj3i_1 and of maj3_1 with inv_1, extracted, at each corner"
+    )
+    add_corners(ring_parser)
+    ring_parser.add_argument("--benches", default="benches", help="folder of ring_NAME.sp")
+    ring_parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice")
+    ring_parser.add_argument("--work", default="build/ring", help="run folders")
+    ring_parser.add_argument("--calibration", default="build/calibration.json", help="Cg, Rn and Rp")
+    add_jobs(ring_parser)
 
     args = parser.parse_args(argv)
     if args.command == "chain":
@@ -68,7 +90,17 @@ def main(argv=None):
     if args.command == "verilog":
         return verilog.run(args.cells, Path(args.lib), Path(args.out))
     if args.command == "datasheet":
-        return datasheet.run(args.cells, args.corner or list(kit.CORNERS), Path(args.lib_dir))
+        return datasheet.run(args.cells, args.corner or list(kit.CORNERS), Path(args.lib_dir), args.load)
+    if args.command == "effort":
+        return effort.run(
+            args.cells, args.corner or list(kit.CORNERS), Path(args.calibration), Path(args.extracted),
+            Path(args.schematic), Path(args.work), args.load,
+        )
+    if args.command == "ring":
+        return ring.run(
+            args.corner or list(kit.CORNERS), Path(args.benches), Path(args.extracted), Path(args.work), args.jobs,
+            Path(args.calibration),
+        )
     return 2
 
 

@@ -72,6 +72,16 @@ EQUIVALENTS = {
             ),
         ),
     ),
+    "sip_maj3i_2": (
+        Equivalent(
+            "CO_N",
+            {"A": "A", "B": "B", "CI": "C"},
+            (
+                Stage("sky130_fd_sc_hd__maj3_2", "X", "(A&B) | (A&C) | (B&C)"),
+                Stage("sky130_fd_sc_hd__inv_2", "Y", "!A", driven="A"),
+            ),
+        ),
+    ),
     "sip_prio_1": (
         Equivalent("GRANT", {"REQ": "B_N", "KILL_IN": "A"}, (Stage("sky130_fd_sc_hd__nor2b_1", "Y", "!(A | !B_N)"),)),
         Equivalent("KILL_OUT_N", {"REQ": "A", "KILL_IN": "B"}, (Stage("sky130_fd_sc_hd__nor2_1", "Y", "!(A | B)"),)),
@@ -317,7 +327,7 @@ def check_path(name, equivalent, function, inputs):
             raise DatasheetError(f"the kit path for {name} {equivalent.output} does not compute {what}")
 
 
-def figures(name, sipitch, kits, vdd, equivalents=None):
+def figures(name, sipitch, kits, vdd, equivalents=None, load=LOAD_PF):
     """(figure, unit, sipitch, kit) rows of one cell at one corner, beside one set of kit equivalents"""
     equivalents = EQUIVALENTS[name] if equivalents is None else equivalents
     cell = sipitch.cell(name)
@@ -330,9 +340,11 @@ def figures(name, sipitch, kits, vdd, equivalents=None):
             raise LibertyError(f"{sipitch.name}: {name} {equivalent.output} has no function")
         check_path(name, equivalent, function, inputs)
         for related in inputs:
-            ours = {edge: path(sipitch, [(cell, related, equivalent.output)], edge) for edge in FLIP}
+            ours = {edge: path(sipitch, [(cell, related, equivalent.output)], edge, load=load) for edge in FLIP}
             theirs = {
-                edge: path(kits, kit_stages(kits, equivalent, related), FLIP[edge] if equivalent.inverted else edge)
+                edge: path(
+                    kits, kit_stages(kits, equivalent, related), FLIP[edge] if equivalent.inverted else edge, load=load
+                )
                 for edge in FLIP
             }
             label = f"{related} -> {equivalent.output}"
@@ -378,7 +390,7 @@ def table(name, corner, rows, equivalents=None):
     return lines
 
 
-def report(cells, corners, lib_dir):
+def report(cells, corners, lib_dir, load=LOAD_PF):
     for name in cells:
         if name not in EQUIVALENTS:
             raise DatasheetError(f"{name} has no kit equivalent (the cells are {', '.join(EQUIVALENTS)})")
@@ -403,18 +415,18 @@ def report(cells, corners, lib_dir):
         )
 
     names = " ".join(source.name for pair in sources.values() for source in pair)
-    lines = [f"libraries {names}, input slew {SLEW_NS:g} ns, output load {LOAD_PF:g} pF"]
+    lines = [f"libraries {names}, input slew {SLEW_NS:g} ns, output load {load:g} pF"]
     for name in cells:
         for equivalents in comparisons(name):
             for corner in corners:
-                rows = figures(name, *sources[corner], kit.corner(corner)[2], equivalents)
+                rows = figures(name, *sources[corner], kit.corner(corner)[2], equivalents, load)
                 lines += ["", *table(name, corner, rows, equivalents)]
     return lines
 
 
-def run(cells, corners, lib_dir):
+def run(cells, corners, lib_dir, load=LOAD_PF):
     try:
-        lines = report(cells, corners, lib_dir)
+        lines = report(cells, corners, lib_dir, load)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"sipitch datasheet: {error}")
         return 1
