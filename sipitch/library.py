@@ -176,6 +176,7 @@ CELLS = {
             chain=("CI", "CO_N"),
             kit_equivalent=("sky130_fd_sc_hd__maj3_2", "sky130_fd_sc_hd__inv_2"),
             notes="as sip_maj3i_1, twice the drive",
+            max_capacitance={"CO_N": 0.082},
         ),
         Cell(
             "sip_sumi_1",

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=0.65 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=pd_ci}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=B}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=VGND}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2 L=0.15 W=0.65 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l5 lab=pd_ci}
 C {lab_pin.sym} 180 200 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 220 230 0 1 {name=l7 lab=VGND}
@@ -29,17 +29,17 @@ C {lab_pin.sym} 820 170 0 1 {name=l17 lab=pd_ab}
 C {lab_pin.sym} 780 200 0 0 {name=l18 lab=B}
 C {lab_pin.sym} 820 230 0 1 {name=l19 lab=VGND}
 C {lab_pin.sym} 820 200 0 1 {name=l20 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=M6 L=0.15 W=0.63 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=M6 L=0.15 W=1.0 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l21 lab=pu_ci}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=B}
 C {lab_pin.sym} 20 -230 0 1 {name=l23 lab=VPWR}
 C {lab_pin.sym} 20 -200 0 1 {name=l24 lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -200 0 0 {name=M7 L=0.15 W=0.63 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -200 0 0 {name=M7 L=0.15 W=1.0 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l25 lab=pu_ci}
 C {lab_pin.sym} 180 -200 0 0 {name=l26 lab=A}
 C {lab_pin.sym} 220 -230 0 1 {name=l27 lab=VPWR}
 C {lab_pin.sym} 220 -200 0 1 {name=l28 lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -200 0 0 {name=M8 L=0.15 W=0.63 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -200 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l29 lab=CO_N}
 C {lab_pin.sym} 380 -200 0 0 {name=l30 lab=CI}
 C {lab_pin.sym} 420 -230 0 1 {name=l31 lab=pu_ci}

@@ -11,9 +11,9 @@ module sip_maj3i_1 (A, B, CI, CO_N);
     assign CO_N = ~(((A & B) | (A & CI)) | (B & CI));
 
     specify
-        (A -=> CO_N) = (0.2628, 0.1228);
-        (B -=> CO_N) = (0.2706, 0.1200);
-        (CI -=> CO_N) = (0.2443, 0.1177);
+        (A -=> CO_N) = (0.2722, 0.1320);
+        (B -=> CO_N) = (0.2849, 0.1282);
+        (CI -=> CO_N) = (0.1769, 0.1093);
     endspecify
 endmodule
 `endcelldefine
