@@ -6,7 +6,7 @@ The routed block shows that the library's row cells can be placed and routed by 
 Design
 ------
 
-The top, ``block/sip_block.v``, is written by hand until the tiler exists. It holds three chains of the central cells, with every row in the polarity that the chain rule gives it. The placer is free to put each instance anywhere and in either orientation.
+The top, ``block/sip_block.v``, is written by hand until the tiler exists. It holds three chains of the drawn row cells, with every row in the polarity that the chain rule gives it. The placer is free to put each instance anywhere and in either orientation.
 
 .. list-table::
    :header-rows: 1
@@ -16,9 +16,9 @@ The top, ``block/sip_block.v``, is written by hand until the tiler exists. It ho
      - Cells
      - Ports
    * - carry
-     - 4
-     - sip_maj3i_1 in every row. The odd rows take A and B through two sky130_fd_sc_hd__inv_1, as the adder's odd rows do, so that the chain leaves true.
-     - ``maj_a[3:0]``, ``maj_b[3:0]``, ``maj_ci``, ``maj_co``
+     - 6
+     - sip_maj3i_1 in rows 0 to 4 and sip_maj3i_2 in the top row, which drives the carry out of the chain. The odd rows take A and B through two sky130_fd_sc_hd__inv_1, as the adder's odd rows do, so that the chain leaves true.
+     - ``maj_a[5:0]``, ``maj_b[5:0]``, ``maj_ci``, ``maj_co``
    * - incrementer
      - 8
      - sip_inc_1 in the even rows and sip_incb_1 in the odd rows.
@@ -44,7 +44,7 @@ Flow settings
      - The platform's met4 and met5 power grid stops with PDN-0185 in a core under about 28.8 um wide and 11 rows high. The core of 35 um gives 12 rows.
    * - ``PLACE_DENSITY``
      - 0.35
-     - The cells fill a fifth of the core.
+     - The cells fill under a quarter of the core.
    * - ``DONT_BUFFER_PORTS``
      - 1
      - The ports reach the chain cells directly. A first run without it on 2026-12-20, outside CI, put 38 port buffers (380 um2) into the block, more than the cells themselves.
@@ -55,7 +55,7 @@ Flow settings
 Results
 -------
 
-The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of ad4084d, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
+The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of 0106053, which added sip_maj3i_2 to the block, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
 
 .. list-table::
    :header-rows: 1
@@ -63,26 +63,28 @@ The figures below are from the ``make block`` stage of ``.ci/run`` on a clean cl
    * - Figure
      - Value
    * - instances, without fill
-     - 38: 16 row cells of the library (four of each central cell), 8 inv_1 and 14 taps
+     - 42: 18 row cells of the library (five sip_maj3i_1, one sip_maj3i_2 and four of each other cell), 10 inv_1 and 14 taps
    * - fill instances
-     - 125
+     - 133
    * - orientation of the library's cells
-     - 9 in R0 and 7 in MX
+     - 10 in R0 and 8 in MX
    * - cell area
-     - 227.7 um2 (180.2 um2 of the library's cells, 30.0 um2 of inv_1, 17.5 um2 of taps)
+     - 254.0 um2 (198.9 um2 of the library's cells, 37.5 um2 of inv_1, 17.5 um2 of taps)
    * - core area
      - 1126.1 um2
    * - utilisation
-     - 20.2%
+     - 22.6%
    * - wire length
-     - 517 um (met1 139 um, met2 343 um, met3 34 um), 157 vias
+     - 583 um (met1 144 um, met2 381 um, met3 57 um), 182 vias
    * - detailed routing violations
      - 0
    * - worst setup slack
-     - 3.56 ns, from ``inc_ci`` to ``inc_co`` through the eight incrementer rows (2.44 ns after the 2 ns input delay)
+     - 3.52 ns, from ``inc_ci`` to ``inc_co`` through the eight incrementer rows (2.48 ns after the 2 ns input delay)
    * - worst hold slack
-     - 4.10 ns
+     - 4.11 ns
    * - sign-off ``routed``
-     - 7 of 7 items. Each central cell is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 200 devices.
+     - 8 of 8 items. Each drawn row cell is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 228 devices.
+
+The block with the four central cells alone (the run of ``.ci/run`` on a clean clone of ad4084d) had 38 instances, 227.7 um2 of cells, 517 um of wire and a worst setup slack of 3.56 ns on the same path.
 
 The slack comes from OpenSTA in the flow, at the typical corner only, with the parasitics that the flow estimates. The sign-off does not judge the block's timing, antennas or density.

@@ -1,23 +1,23 @@
 Cells
 =====
 
-Every cell is a row cell on the unithd site (0.46 um wide, 2.72 um high) that abuts sky130_fd_sc_hd. The VGND and VPWR rails are met1, 0.48 um wide, centred on y = 0 and y = 2.72 um, with the li1 rails and mcon under them as in the kit. Signal wiring and pins are li1, and short poly bridges join gates in adjacent columns. The cells carry no taps, no met1 above the signal area and no met2.
+Every cell is a row cell on the unithd site (0.46 um wide, 2.72 um high) that abuts sky130_fd_sc_hd. The VGND and VPWR rails are met1, 0.48 um wide, centred on y = 0 and y = 2.72 um, with the li1 rails and mcon under them as in the kit. Signal wiring and pins are li1, and short poly bridges join gates in adjacent columns. Where li1 and poly cannot make a connection at a cell's width, the cell wires it in met1 inside the band from y = 1.12 to 1.60 um, 0.07 um or more from its left and right edges, and its section says which connection needed it. The cells carry no taps, no other met1 and no met2.
 
 Port order follows the kit: inputs, outputs, then VPWR, VGND, VPB and VNB. The schematic (``cells/NAME/NAME.sch``), the port numbers of the layout (``cells/NAME/NAME.mag``) and the committed LEF (``lef/NAME.lef``) use the same order.
 
-Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_maj3i_1 and sip_prio_1 and on 2026-12-20 for sip_inc_1 and sip_incb_1.
+Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_prio_1 and on 2026-12-20 for the others.
 
 Areas and checks below are from the sign-off run named in each section, and device sizes are from the schematic netlist that LVS matched to the layout.
 
 Sizing
 ------
 
-The cells were sized before the calibration existed, from the row template and the li1 routing. Each device is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1 and in all of sip_incb_1, whose pFETs are 0.42 um like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. The sizing by logical effort from the calibration's Cg, Rn and Rp for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
+sip_maj3i_1 and sip_maj3i_2 are sized by logical effort from the calibration's Cg, Rn and Rp for their loads, as their sections describe. The other cells were sized before the calibration existed, from the row template and the li1 routing. Each of their devices is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1 and in all of sip_incb_1, whose pFETs are 0.42 um like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. Their sizing by logical effort for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
 
 Area
 ----
 
-The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, and ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
+The areas below are the figure ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, and ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
 
 .. list-table::
    :header-rows: 1
@@ -30,12 +30,19 @@ The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_u
      - Kit's area (um2)
      - Ratio
    * - sip_maj3i_1
-     - 8
-     - 3.68
-     - 10.01
+     - 7
+     - 3.22
+     - 8.76
      - sky130_fd_sc_hd__maj3_1 (3.68 um) with inv_1 (1.38 um)
      - 13.76
-     - 0.73
+     - 0.64
+   * - sip_maj3i_2
+     - 12
+     - 5.52
+     - 15.01
+     - sky130_fd_sc_hd__maj3_2 (4.14 um) with inv_2 (1.38 um)
+     - 15.01
+     - 1.00
    * - sip_prio_1
      - 7
      - 3.22
@@ -72,7 +79,7 @@ The areas below are the figures ``sip_maj3i_1.area_um2`` and ``sip_prio_1.area_u
      - 15.01
      - 0.92
 
-The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. sip_incb_1 has 14 devices and takes 1.10 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.92 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions; xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
+The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and sip_maj3i_2 has the area of the kit's pair at twice the drive, and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. sip_incb_1 has 14 devices and takes 1.10 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.92 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions; xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
 
 Characterisation
 ----------------
@@ -93,7 +100,7 @@ Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns).
    * - leakage
      - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
    * - max_capacitance
-     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1, 24 fF on S and 27 fF on CO of sip_incb_1
+     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 82 fF on CO_N of sip_maj3i_2, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1, 24 fF on S and 27 fF on CO of sip_incb_1
    * - Verilog delay
      - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
 
@@ -108,7 +115,7 @@ Beside the kit
 
 The tables below are the output of ``make datasheet`` on the committed Liberty of commit d29280f, which reads both libraries and interpolates every table at an input slew of 0.122474 ns and a load of 5 fF. The kit's equivalents are built from its Liberty: maj3_1 driving inv_1 for sip_maj3i_1 (the inverter's input capacitance loads maj3_1, and the inverter sees the slew that maj3_1 gives it), nor2b_1 for GRANT and nor2_1 for KILL_OUT_N of sip_prio_1. The energy of the kit's pair includes C V^2 of the net between its two cells, which neither cell's table holds. An input capacitance of sip_prio_1 is compared with the sum of the two kit pins that the input would drive.
 
-sip_maj3i_1 is faster than maj3_1 with inv_1 at 5 fF (0.56 to 0.69 times the delay at tt, 0.41 to 0.54 at ss) and draws 0.25 to 0.37 times the energy, but its output has no buffer, so its transitions are 2.9 to 5.1 times slower. Its two-high stacks of 0.63 um pFETs set the rising edge.
+sip_maj3i_1 is faster than maj3_1 with inv_1 at 5 fF (0.43 to 0.72 times the delay at tt, 0.28 to 0.59 at ss) and draws 0.27 to 0.42 times the energy, but its output has no buffer, so its transitions are 2.4 to 5.1 times slower. The rising edges through its generate stack of 0.63 um pFETs are the slowest. The table of sip_maj3i_1 is the output of ``sipitch datasheet sip_maj3i_1`` on the Liberty of 0106053 (2026-12-20), which resized and redrew the cell. The section on sip_maj3i_1 sets its carry beside the kit's at the adder's load, and the section on sip_maj3i_2 that cell beside maj3_2 with inv_2.
 
 .. list-table::
    :header-rows: 1
@@ -119,105 +126,106 @@ sip_maj3i_1 is faster than maj3_1 with inv_1 at 5 fF (0.56 to 0.69 times the del
      - ss sipitch
      - ss kit
    * - A to CO_N cell_rise (ps)
-     - 274.5
+     - 284.0
      - 431.0
-     - 393.4
+     - 408.7
      - 872.5
    * - A to CO_N cell_fall (ps)
-     - 127.1
+     - 136.3
      - 207.8
-     - 202.1
+     - 220.3
      - 386.6
    * - A to CO_N rise_transition (ps)
-     - 261.6
+     - 270.2
      - 53.0
-     - 384.5
+     - 398.5
      - 87.1
    * - A to CO_N fall_transition (ps)
-     - 93.7
+     - 98.1
      - 30.2
-     - 165.5
+     - 176.1
      - 55.6
    * - A to CO_N rise plus fall energy (fJ)
-     - 11.48
+     - 13.19
      - 38.80
-     - 9.43
+     - 10.91
      - 30.64
    * - B to CO_N cell_rise (ps)
-     - 282.1
+     - 296.5
      - 410.1
-     - 406.7
+     - 430.0
      - 860.7
    * - B to CO_N cell_fall (ps)
-     - 124.2
+     - 132.4
      - 206.4
-     - 203.4
+     - 220.8
      - 374.1
    * - B to CO_N rise_transition (ps)
-     - 261.2
+     - 270.8
      - 53.4
-     - 384.4
+     - 398.8
      - 86.6
    * - B to CO_N fall_transition (ps)
-     - 93.6
+     - 98.3
      - 30.3
-     - 165.5
+     - 176.2
      - 57.0
    * - B to CO_N rise plus fall energy (fJ)
-     - 12.84
+     - 14.82
      - 35.22
-     - 10.46
+     - 12.17
      - 28.91
    * - CI to CO_N cell_rise (ps)
-     - 255.9
+     - 184.2
      - 430.9
-     - 366.0
+     - 251.3
      - 885.0
    * - CI to CO_N cell_fall (ps)
-     - 121.8
+     - 112.8
      - 217.8
-     - 192.2
+     - 171.1
      - 396.8
    * - CI to CO_N rise_transition (ps)
-     - 269.2
+     - 175.7
      - 52.9
-     - 399.2
+     - 252.1
      - 84.8
    * - CI to CO_N fall_transition (ps)
-     - 95.9
+     - 83.6
      - 30.2
-     - 164.0
+     - 135.3
      - 55.6
    * - CI to CO_N rise plus fall energy (fJ)
-     - 9.79
+     - 10.63
      - 38.98
-     - 8.13
+     - 8.89
      - 32.26
    * - leakage (pW)
-     - 2.03
+     - 2.10
      - 7.42
-     - 3.31
+     - 4.98
      - 7700.39
    * - area (um2)
-     - 10.010
+     - 8.758
      - 13.763
-     - 10.010
+     - 8.758
      - 13.763
    * - A capacitance (fF)
-     - 3.258
+     - 3.927
      - 2.745
-     - 3.183
+     - 3.846
      - 2.632
    * - B capacitance (fF)
-     - 3.535
+     - 4.243
      - 2.538
-     - 3.448
+     - 4.150
      - 2.445
    * - CI capacitance (fF)
-     - 2.001
+     - 2.305
      - 3.052
-     - 1.971
+     - 2.279
      - 2.959
+
 
 The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, and its transitions 0.83 to 1.25 times. GRANT rises 1.8 times slower than nor2b_1, because its pull-up is a two-high stack of 0.42 um pFETs. A REQ edge switches both outputs here, so its 28.6 fJ at tt compares with the 19.0 fJ of nor2b_1 and nor2_1 together, not with either alone.
 
@@ -846,24 +854,29 @@ The carry cell of the adder. CO_N = !((A&B) | (A&CI) | (B&CI)), an inverted majo
      - Direction
      - Gate width (um)
      - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+     - Other mcon sites outside the band
    * - A
      - input
-     - 2.10
+     - 2.70
      -
+     - x 1.87 at y = 1.87 um
    * - B
      - input
-     - 2.10
+     - 2.70
      -
+     - x 2.89 at y = 0.85 um
    * - CI
      - input
-     - 1.05
-     - 1.50 to 2.69, 2.69
+     - 1.42
+     - 1.47 and 2.21, 2.21
+     -
    * - CO_N
      - output
      -
-     - 3.03, 3.03
+     - 2.55, 2.55
+     -
 
-The circuit is the ten-device mirror carry. The pull-down has A and B in series (inner node pd_ab), in parallel with CI in series with A and B in parallel (inner node pd_ci). The pull-up has the same topology towards VPWR (pu_ab, pu_ci). CI drives the devices next to the output, because the carry arrives last. Both networks read B, A, CI, A, B from left to right, so every gate is one straight poly line. Stacks are two high.
+The circuit is the ten-device mirror carry. The pull-down has A and B in series (inner node pd_ab), in parallel with CI in series with A and B in parallel (inner node pd_ci). The pull-up has the same topology towards VPWR (pu_ab, pu_ci). CI drives the devices next to the output, because the carry arrives last. Stacks are two high.
 
 .. list-table::
    :header-rows: 1
@@ -875,12 +888,12 @@ The circuit is the ten-device mirror carry. The pull-down has A and B in series 
      - Drain, gate, source
    * - M1
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - pd_ci, B, VGND
    * - M2
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - pd_ci, A, VGND
    * - M3
@@ -900,17 +913,17 @@ The circuit is the ten-device mirror carry. The pull-down has A and B in series 
      - pd_ab, B, VGND
    * - M6
      - pfet_01v8_hvt
-     - 0.63
+     - 1.0
      - 0.15
      - pu_ci, B, VPWR
    * - M7
      - pfet_01v8_hvt
-     - 0.63
+     - 1.0
      - 0.15
      - pu_ci, A, VPWR
    * - M8
      - pfet_01v8_hvt
-     - 0.63
+     - 1.0
      - 0.15
      - CO_N, CI, pu_ci
    * - M9
@@ -924,7 +937,233 @@ The circuit is the ten-device mirror carry. The pull-down has A and B in series 
      - 0.15
      - pu_ab, B, VPWR
 
-The nFETs are 0.42 um because, in eight sites, the channel between the rows holds four li1 levels (the CI contact, A, B and the pu_ci link), and a wider nFET would break the spacing between B and the pu_ci link. The VGND and VPWR contacts of the A and B branch lie right of the CO_N riser, which leaves about 1.07 um of source diffusion in series with M5 and M10. That branch is off the CI path.
+Sizing
+~~~~~~
+
+In a ripple chain each row's CO_N drives the next row's CI. In the adder that net also holds the CI of sip_sumi_1 and one row of the chain track, so the load of one row is
+
+* the CI gates of the next sip_maj3i_1 (M3 and M8),
+* the CI gates of sip_sumi_1, planned as two 0.42 um nFETs and two 0.42 um pFETs (1.68 um, 1.87 fF at tt),
+* the chain track, 0.5 fF. A Magic extraction of one row of met2 track (2.72 um) with two 1 um met1 jogs and their via1 pads, on its own over the substrate, gave 0.38 fF. The rest allows for the coupling to the cells' li1 and met1 underneath.
+
+A carry that ripples through a stack alternates its edges from row to row, so the figure of merit is the sum of a rising and a falling row. On the carry path only one device of the A-B pair under CI conducts (A and B differ), so the pull-down is M3 in series with M1 or M2, and the pull-up is M8 in series with M6 or M7. The pair (M1, M2, M6, M7) loads only A and B, which come from the operand inputs and not from the chain, so it takes the widest single-finger devices that the row holds (0.65 um nFET, 1.0 um pFET). The generate stack (M4, M5, M9, M10) is off the carry path and stays narrow, because its drains on CO_N add to every row's load. The CI devices trade their own drive against the load they put on the row before. With the calibration's constants at tt (Cg 1.111 fF/um, Rn 3.969 and Rp 12.77 kOhm um, ``doc/calibration.rst``) and the cell's own 1.36 fF on CO_N, the rise plus fall of one row, (Rn/Wn + Rn/0.65) C plus (Rp/Wp + Rp/1.0) C, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI nFET (um)
+     - CI pFET (um)
+     - C on CO_N (fF)
+     - fall (ps)
+     - rise (ps)
+     - sum (ps)
+   * - 0.42
+     - 0.63
+     - 4.89
+     - 76.1
+     - 161.7
+     - 237.8
+   * - 0.42
+     - 1.0
+     - 5.30
+     - 82.5
+     - 135.5
+     - 218.0
+   * - 0.65
+     - 0.84
+     - 5.38
+     - 65.7
+     - 150.5
+     - 216.3
+   * - 0.65
+     - 1.0
+     - 5.56
+     - 67.9
+     - 142.0
+     - 209.9
+
+The pFET is three times as resistive as the nFET (Rp/Rn = 3.2), so the rising row sets the chain, and the CI pFET is drawn at the full 1.0 um. The CI nFET stays at 0.42 um. The wider ones in the table gain at most 4% on the sum and put up to 0.23 um more of gate on the row below. The cell drawn before the calibration (all nFETs 0.42 um, all pFETs 0.63 um) gives 91.3 and 195.9 ps, a sum of 287.2 ps, on the same reckoning.
+
+Logical effort
+~~~~~~~~~~~~~~
+
+``sipitch effort sip_maj3i_1 sip_maj3i_2 --load 4``, run on 2026-12-20 in the working tree with the cells of commit 0106053, gives the figures below. Cin is Cg times the gate width on the pin. g is the worst over the side states in which CO_N follows the pin, p comes from the extracted wiring and drain junctions on CO_N (the drive of the worst arc of all three inputs, which is the generate stack), and τ = Cg (Rn + Rp) is 18.6 ps at tt and 24.5 ps at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cin tt (fF)
+     - g rise tt
+     - g fall tt
+     - Cin ss (fF)
+     - g rise ss
+     - g fall ss
+   * - A, B
+     - 3.00
+     - 6.54
+     - 3.05
+     - 2.82
+     - 6.34
+     - 3.35
+   * - CI
+     - 1.58
+     - 2.17
+     - 1.32
+     - 1.48
+     - 2.10
+     - 1.45
+
+CO_N carries 1.36 fF of its own at tt (p = 2.97 rising and 1.38 falling) and 1.44 fF at ss. The Liberty's CI capacitance is 2.31 fF at tt, 1.46 times Cg W, because it holds the gate overlap and the li1 of the pin.
+
+The carry at the adder's load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At a load of 4 fF (the next row's CI of 1.42 um of gate, sip_sumi_1's planned 1.68 um and the track) and an input slew of 0.122 ns, the committed Liberty and the prediction of ``sipitch effort --load 4`` give, beside sky130_fd_sc_hd__maj3_1 driving inv_1 from the kit's Liberty at the same slew and load (``sipitch datasheet sip_maj3i_1 --load 0.004``, 2026-12-20, on the Liberty of 0106053):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI to CO_N
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - kit tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+     - kit ss (ps)
+   * - CI rising, CO_N falling
+     - 105.1
+     - 83.4
+     - 214.3
+     - 157.9
+     - 129.9
+     - 390.3
+   * - CI falling, CO_N rising
+     - 168.6
+     - 136.9
+     - 425.2
+     - 228.6
+     - 188.3
+     - 875.5
+
+The prediction is 0.79 to 0.83 times the Liberty at both corners, on both edges. The model leaves out the input ramp and the gate overlap (Miller) capacitance, which both lengthen the measured delay. How much of the gap each one explains was not measured. The pair of rows (rising plus falling) takes 274 ps at tt against 640 ps through maj3_1 and inv_1.
+
+Ring oscillator
+~~~~~~~~~~~~~~~
+
+``make ring`` (outside CI) runs ``benches/ring_sip_maj3i_1.sp``, a 31-stage ring of the extracted cell with A high and B low, so that each stage inverts CI, and ``benches/ring_maj3_1_inv_1.sp``, the same ring of sky130_fd_sc_hd__maj3_1 with inv_1, both extracted by ``signoff extract``. t_p is the period over 62. The prediction charges each cell with R times the gates and input wiring of the next stage plus its own capacitance, and averages the two edges. The run of 2026-12-20 in the working tree with the cells of 0106053 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - t_p tt (ps)
+     - predicted tt (ps)
+     - t_p ss (ps)
+     - predicted ss (ps)
+   * - sip_maj3i_1
+     - 104.6
+     - 76.3
+     - 171.4
+     - 108.1
+   * - maj3_1 with inv_1
+     - 269.3
+     - 220.2
+     - 461.0
+     - 307.9
+
+The same bench gave 133.1 ps at tt and 221.4 ps at ss for the cell drawn before the calibration (one run of 2026-12-20 on the layout that this change replaces). The self-loaded stage is 0.39 times that of the kit's pair at tt. The prediction is 0.63 to 0.73 times the measurement, less close than at the adder's load: in a self-loaded stage the gate overlap and the input ramp, which the model leaves out, are a larger share of the whole. The gap at ss was not traced further.
+
+Layout
+~~~~~~
+
+Seven sites (3.22 um). Both networks read B, A, CI, A, B from left to right, with the nodes [pd_ci] M1 [VGND] M2 [pd_ci] M3 [CO_N] M4 [pd_ab] M5 [VGND] (and the same for the pFETs), so every gate is one straight poly line. CO_N is a loop of li1 over the generate stack with a riser over the B gate at the right. CI runs from its gate contact along the stack to a riser in the pd_ab and pu_ab node, which gives it both chain sites.
+
+One connection uses met1 in the band: the two B gates (x 0.255 to 3.035 um, y 1.12 to 1.35 um). The only li1 track that crosses the CI column carries A, and poly cannot cross the A and CI gate columns. Magic's ``lef write`` puts this met1 into PIN B. A and B each keep an mcon site on a track outside the band.
+
+The aim of six sites (five gate columns, 2.76 um) was not met. Each chain pin is a li1 piece from y = 0.85 to 1.87 um, so it blocks li1 across the middle of the cell, and only one li1 track passes the CI column, above CI's gate contact. In the order with CI in the middle and a straight CO_N riser (B A CI B A), the CI pin's site at y = 1.87 um lies among the 1.0 um pFETs, where the CO_N and pu_ci contacts beside the CI gate leave 0.25 um between their li1 against the 0.51 um that a li1 strip needs with its spacing (li.1, li.3). A and B must both cross the CO_N and CI strips there, and the band holds one met1 track (an mcon pad of 0.23 um, m1.2 spacing of 0.14 um and a 0.14 um wire need 0.51 um against its 0.48 um). In the order drawn, the pins sit where they do not cut the path from the pair to the stack, which lengthens the stack's inner node by 0.35 um and its rail node by 0.13 um, and the two steps in diffusion width need 0.325 um each (poly.7 with poly.4). The diffusion alone then spans 0.135 to 3.035 um, more than six sites hold. A 0.84 um CI pFET changes none of these limits. The gate contacts of B next to both cell edges need an npc band across the cell (npc.2 between abutting cells), which the layout carries as the mask hint ``MASKHINTS_NPC``.
+
+``cells/sip_maj3i_1/draw.py`` writes the layout.
+
+sip_maj3i_2
+-----------
+
+The carry cell at twice the drive, for a carry that leaves a stack into a long wire, as in the routed block's carry chain. It has the function, pins and chain sites of sip_maj3i_1. It is sized for four sky130_fd_sc_hd__inv_1 inputs (9.2 fF from the kit's Liberty at tt), because sip_cbuf_2, which the routed block will put there, is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Gate width (um)
+     - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+     - Other mcon sites outside the band
+   * - A
+     - input
+     - 5.40
+     -
+     - x 4.31 at y = 0.85 um
+   * - B
+     - input
+     - 5.40
+     -
+     - x 4.995 at y = 1.87 um
+   * - CI
+     - input
+     - 2.84
+     - 0.60, 0.60
+     -
+   * - CO_N
+     - output
+     -
+     - 5.335, 5.335
+     -
+
+Every device of sip_maj3i_1 is doubled, as two fingers of the same width: M1, M2 and M3 (nFETs of 0.65, 0.65 and 0.42 um) and M6, M7 and M8 (pFETs of 1.0 um) are written with mult = 2 in the schematic, and the generate stack is two stacks of its own, M4a and M5a (0.42 um nFETs, inner node pd_ab), M5b and M4b (pd_ba), M9a and M10a (0.63 um pFETs, pu_ab), M10b and M9b (pu_ba). The second stack has its series order swapped (B next to CO_N), which the layout needs. The drive of CO_N is that of sip_maj3i_1 halved in resistance: 9.45 kOhm falling and 20.3 kOhm rising for the worst arc at tt, from ``sipitch effort``.
+
+``sipitch effort`` (the run named in the section on sip_maj3i_1) gives Cin 6.00 fF on A and B and 3.16 fF on CI at tt, with the logical efforts of sip_maj3i_1, and 3.58 fF of the cell's own on CO_N, of which the band met1 strip is a part. At 9.2 fF and a slew of 0.122 ns, beside sky130_fd_sc_hd__maj3_2 driving inv_2 (``sipitch datasheet sip_maj3i_2 --load 0.0092``, 2026-12-20, on the Liberty of 0106053):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI to CO_N
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - kit tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+     - kit ss (ps)
+   * - CI rising, CO_N falling
+     - 107.3
+     - 99.4
+     - 250.6
+     - 161.9
+     - 155.3
+     - 478.8
+   * - CI falling, CO_N rising
+     - 173.8
+     - 163.2
+     - 397.4
+     - 236.4
+     - 225.2
+     - 759.4
+
+The area is that of maj3_2 with inv_2 (15.01 um2), the CI capacitance 0.98 times that of maj3_2's C, and the rise plus fall energy of a CI edge 0.39 times the pair's at tt. Its output has no buffer, so its transitions are 3.0 to 3.3 times the inverter's on the CI arcs.
+
+Layout
+~~~~~~
+
+Twelve sites (5.52 um). One diffusion strip each side holds, from left to right, the CI pair (sharing pd_ci between its fingers), the first generate stack, the B pair, the A pair and the second generate stack:
+
+[CO_N] CI [pd_ci] CI [CO_N] A [pd_ab] B [VGND] B [pd_ci] B [VGND] A [pd_ci] A [VGND] A [pd_ba] B [CO_N]
+
+and the same for the pFETs towards VPWR. Poly bridges carry B from the first stack's gate into the B pair and A from the A pair into the second stack's gate. A runs on a low li1 track and B on a high one.
+
+One connection uses met1 in the band: CO_N, from the riser at the left end to the one at the right end, which carries the drains of M5b and M10b (x 0.145 to 5.45 um, y 1.215 to 1.505 um). li1 cannot make it, because the VGND and VPWR contacts of the three rail nodes cut the bottom and top of the cell, the pd_ci and pu_ci links take the nFET top and the middle of the pFETs, and A and B fill the two tracks between. Poly cannot carry a diffusion net across the gate columns. Magic's ``lef write`` puts the strip into PIN CO_N.
+
+A bare strip of ten gate columns would be ten sites. The middle channel between the pd_ci link and the pu_ci link holds two li1 tracks, where a third would need 0.85 um against 0.81 um. B's wire therefore runs above A's and picks up B through a high poly contact on a stack gate next to the B pair, whose 1.0 um pFET diffusion must stay 0.25 um long (poly.7) and 0.235 um from that contact (about 0.28 um). The CI riser over the first CI gate, with the raised diffusion for its pd_ci contact, takes about 0.4 um, and B's contact on the last gate must clear the CO_N riser (about 0.12 um). No eleven-site arrangement was found. The chain sites at x = 0.60 and 5.335 um lie off the met2 track grid.
+
+``cells/sip_maj3i_2/draw.py`` writes the layout.
 
 sip_prio_1
 ----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was read in two rounds. The first round's nine findings and the second round's cases are listed below with the fix that the plan took and the test or run that covers each. Where the part concerned does not exist yet, the entry says "not built yet" and the part has a row in ``signoff/pending``.
+The plan of the library was read in three rounds. The first round's nine findings, the second round's cases and the findings of the round on met1 inside leaf cells are listed below with the fix that the plan took and the test or run that covers each. Where the part concerned does not exist yet, the entry says "not built yet" and the part has a row in ``signoff/pending``.
 
 First round
 -----------
@@ -80,3 +80,38 @@ The second round's cases were found by reading the plan. Each is entered here on
      - high
      - The tiler joins every VPWR rail and every VGND rail with vertical met2 straps and vias clear of the chain track, and labels each supply on one shape only, so that LVS tests the connection. The rule is in the tiler's description in ``doc/datapath.rst``.
      - Not built yet (``tiler:supply_straps`` is pending). The tiler's LVS with one label for each supply will cover it.
+
+Met1 inside leaf cells
+----------------------
+
+Two cells showed that li1 and poly alone cost area and speed, so the plan lets a cell wire in met1 inside a band between the jog tracks, as the kit does in fa_1, xor3_1 and dfxtp_1. One reader read that change against the whole plan, hunting failures at limits and mode changes. The findings keep the plan's numbers 10 to 13. sip_maj3i_1 (the two B gates) and sip_maj3i_2 (the two ends of CO_N) are the first cells with band metal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The band as first written (y = 1.105 to 1.615 um) left 0.125 um between band metal and the via1 pad (M1M2_PR, 0.26 um) that the tiler places where the chain track meets a jog at y = 0.85 or 1.87 um, where met1 spacing (m1.2) asks 0.14 um.
+     - high
+     - The band is y = 1.12 to 1.60 um, 0.14 um from a via1 pad and 0.155 um from an mcon pad.
+     - signoff ``drc`` and ``abutment`` pass on sip_maj3i_1 and sip_maj3i_2, whose band metal lies within y = 1.12 to 1.60 um (the sign-off of ``.ci/run`` on a clean clone of 0106053). The via1 pads themselves come with the tiler, and the datapath's DRC is not built yet (``tiler`` is pending).
+   * - 11
+     - Magic's ``lef write`` puts band metal that joins a pin's net into that pin's geometry, so a tiler reading only OBS would see an empty band and cross it with a strap, shorting two nets.
+     - high
+     - The tiler counts every non-rail met1 shape, pin or OBS, as occupied.
+     - Not built yet (``tiler`` is pending). Both cells are such cases: the band met1 of sip_maj3i_1 is in PIN B of ``lef/sip_maj3i_1.lef``, and that of sip_maj3i_2 in PIN CO_N of ``lef/sip_maj3i_2.lef``.
+   * - 12
+     - Some pins could be reached only inside the band (REQ of sip_prio_1, and A of sip_maj3i_1 as drawn before the calibration), and the chain jogs can wall them off when the chain track sits on the far side.
+     - medium
+     - Every signal pin keeps an mcon site on a track outside the band. Until each cell does, the tiler places the chain track on the side where no jog passes over a band-only pin, and checks it.
+     - The redrawn sip_maj3i_1 and the new sip_maj3i_2 give A and B a site on y = 0.85 or 1.87 um (their sections in ``doc/cells.rst``). The check of every signal pin in ``make chain`` and the tiler test are not built yet (``check:pin_sites`` and ``tiler`` are pending).
+   * - 13
+     - A of sip_inc_1 (li1 y = 1.53 to 1.825 um) and of sip_incb_1 (1.655 to 1.825 um) has no mcon site on the met1 track grid. Its pad reaches within 0.07 um of the 1.87 um strap in N rows and overlaps the 0.85 um strap in FS rows of sip_incb_1.
+     - medium
+     - A's li1 covers a track outside the band in both cells, in the redraw of the incrementer pair.
+     - Not built yet: the redraw of the incrementer pair (``sizing:sip_inc_1`` and ``sizing:sip_incb_1`` are pending), and the pin-site check of finding 12.

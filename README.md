@@ -2,7 +2,7 @@
 
 sipitch is a SKY130 standard-cell library for bit-sliced arithmetic, with the Python package that checks, characterises and tiles it. Each bit of a datapath is one 2.72 um row of sky130_fd_sc_hd height. Rows are stacked so that the carry (or kill) signal passes from one row to the next on a fixed metal2 track, by abutment, with no routing between rows. The library exists to measure what such a packed, pitch-matched datapath saves over the same Verilog synthesised, placed and routed with sky130_fd_sc_hd.
 
-Every leaf cell is a row cell on the unithd site. It abuts sky130_fd_sc_hd cells, uses li1 for its signal wiring and pins, and leaves met1 above its signal area and all of met2 to the tiler and the router.
+Every leaf cell is a row cell on the unithd site. It abuts sky130_fd_sc_hd cells, uses li1 for its signal wiring and pins (with met1 in a band between the jog tracks where li1 and poly cannot make a connection), and leaves the other met1 tracks and all of met2 to the tiler and the router.
 
 ## Set-up
 
@@ -30,7 +30,8 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 
 | Cell | Function | Status |
 |---|---|---|
-| sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | sized by logical effort, drawn in seven sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_maj3i_2 | as sip_maj3i_1, twice the drive | sized by logical effort, drawn in twelve sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, NAND2, OAI21 and NOR2 | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
@@ -39,7 +40,7 @@ The other cells of the plan and the datapaths are not built yet. Each of them ha
 
 ## Routed block
 
-`block/` holds an OpenROAD-flow-scripts design on the sky130hd platform whose hand-written top (`block/sip_block.v`) chains the four central cells. `make block` places and routes it in `build/block/flow` and copies the final database and GDS to `build/block/6_final.odb` and `build/block/6_final.gds`, which the sign-off judges in its `routed` check. The flow's own `make lvs` is not used. `doc/block.rst` describes the block and its figures.
+`block/` holds an OpenROAD-flow-scripts design on the sky130hd platform whose hand-written top (`block/sip_block.v`) chains the drawn row cells. `make block` places and routes it in `build/block/flow` and copies the final database and GDS to `build/block/6_final.odb` and `build/block/6_final.gds`, which the sign-off judges in its `routed` check. The flow's own `make lvs` is not used. `doc/block.rst` describes the block and its figures.
 
 ## Where the results are
 
@@ -52,6 +53,8 @@ The other cells of the plan and the datapaths are not built yet. Each of them ha
 | cell sizes, areas, delays, energy and leakage beside the kit's equivalents | `doc/cells.rst`; `make datasheet` prints the figures |
 | the kit's inv_1 against the published figures, and Cg, Rn and Rp at each corner | `doc/calibration.rst`; `make calibrate` prints both tables and writes `build/calibration.json` |
 | the routed block: cells, core area, wire length and slack | `doc/block.rst`; the flow's reports in `build/block/flow/reports/` |
+| input capacitance, logical effort and parasitic delay of each cell, from the calibration and the extracted netlists | `make effort` (`sipitch effort`) |
+| 31-stage rings of sip_maj3i_1 and of maj3_1 with inv_1 at both corners, beside the logical-effort prediction | `make ring` (`sipitch ring`, benches in `benches/`), outside CI; the figures are in `doc/cells.rst` |
 | the design review and what covers each finding | `doc/design_review.rst` |
 | CI stage times | `doc/ci.rst` |
 | the datapath rules for the tiler | `doc/datapath.rst` |
