@@ -67,6 +67,7 @@ verilog: $(VERILOG)
 datasheet: | $(VENV)/installed
 	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_maj3i_2 sip_prio_1 sip_inc_1 sip_incb_1 > build/datasheet.txt \
 		|| { cat build/datasheet.txt; exit 1; }
+	$(VENV)/bin/sipitch datasheet --adder-bit >> build/datasheet.txt || { cat build/datasheet.txt; exit 1; }
 	@cat build/datasheet.txt
 
 # logical effort of the cells from the calibration and the extracted netlists

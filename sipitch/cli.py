@@ -51,9 +51,14 @@ def main(argv=None):
     datasheet_parser = commands.add_parser(
         "datasheet", help="the cells beside the kit's nearest equivalents at one slew and load"
     )
-    datasheet_parser.add_argument("cells", nargs="+", choices=sorted(datasheet.EQUIVALENTS), metavar="CELL")
+    datasheet_parser.add_argument(
+        "cells", nargs="*", metavar="CELL", help="one of " + ", ".join(sorted(datasheet.EQUIVALENTS))
+    )
     datasheet_parser.add_argument("--lib-dir", default="lib", help="folder of sipitch__CORNER.lib")
     datasheet_parser.add_argument("--load", type=float, default=datasheet.LOAD_PF, help="output load in pF")
+    datasheet_parser.add_argument(
+        "--adder-bit", action="store_true", help="sip_maj3i_1 with sip_sumi_1 beside fa_1, in place of the cells"
+    )
     add_corners(datasheet_parser)
 
     effort_parser = commands.add_parser(
@@ -65,7 +70,7 @@ def main(argv=None):
     effort_parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from Magic")
     effort_parser.add_argument("--schematic", default="build/spice", help="folder of CELL.spice from xschem")
     effort_parser.add_argument("--work", default="build/effort", help="run folders")
-    effort_parser.add_argument("--load", type=float, help="fF on the chain output: adds the predicted chain delay")
+    effort_parser.add_argument("--load", type=float, help="fF on each output: adds the predicted delay of every arc")
 
     ring_parser = commands.add_parser(
         "ring", help="31-stage rings of sip_maj3i_1 and of maj3_1 with inv_1, extracted, at each corner"
@@ -90,7 +95,9 @@ def main(argv=None):
     if args.command == "verilog":
         return verilog.run(args.cells, Path(args.lib), Path(args.out))
     if args.command == "datasheet":
-        return datasheet.run(args.cells, args.corner or list(kit.CORNERS), Path(args.lib_dir), args.load)
+        if not args.cells and not args.adder_bit:
+            parser.error("datasheet needs cells or --adder-bit")
+        return datasheet.run(args.cells, args.corner or list(kit.CORNERS), Path(args.lib_dir), args.load, args.adder_bit)
     if args.command == "effort":
         return effort.run(
             args.cells, args.corner or list(kit.CORNERS), Path(args.calibration), Path(args.extracted),

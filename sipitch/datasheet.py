@@ -97,6 +97,10 @@ EQUIVALENTS = {
     ),
 }
 
+# the adder bit and the kit's full adder
+BIT = ("sip_maj3i_1", "sip_sumi_1")
+FULL_ADDER = "sky130_fd_sc_hd__fa_1"
+
 # further sets of kit cells that do the same work, each printed in a table of its own
 ALTERNATIVES = {
     "sip_inc_1": (
@@ -242,11 +246,11 @@ def lookup(source, group, kind, slew, load, where):
         raise LibertyError(f"{source.name}: {where} {kind}: {error}") from None
 
 
-def path(source, stages, edge, slew=SLEW_NS, load=LOAD_PF):
+def path(source, stages, edge, slew=SLEW_NS, load=LOAD_PF, side=0.0):
     """delay and final transition in ns, internal energy in pJ and the capacitance of the nets inside
     the path in pF, through a chain of (cell, input, output) stages for one edge of the last output;
-    each stage drives the input pin of the next. Where an arc has two senses (an exclusive or),
-    the slower of the two gives the delay and the transition, as in the sipitch tables."""
+    each stage drives the input pin of the next and side pF more. Where an arc has two senses (an
+    exclusive or), the slower of the two gives the delay and the transition, as in the sipitch tables."""
     arcs = [arc(cell, related, output) for cell, related, output in stages]
 
     edges = []
@@ -267,6 +271,7 @@ def path(source, stages, edge, slew=SLEW_NS, load=LOAD_PF):
             following, pin, _ = stages[number + 1]
             stage_load = attribute(following.one("pin", pin), "capacitance")
             inside += stage_load
+            stage_load += side
         else:
             stage_load = load
         cell, related, output = stages[number]
@@ -275,6 +280,62 @@ def path(source, stages, edge, slew=SLEW_NS, load=LOAD_PF):
         energy += lookup(source, power, f"{edge}_power", slew, stage_load, where)
         slew = max(lookup(source, timing, f"{edge}_transition", slew, stage_load, where) for timing in timings)
     return delay, slew, energy, inside
+
+
+def adder_bit(sipitch, kits, load=LOAD_PF):
+    """(figure, unit, sipitch, kit) rows of sip_maj3i_1 with sip_sumi_1 beside the kit's fa_1, each
+    output carrying load; CO_N also drives the sum cell's CO_N, and the carry reaches S_N through it"""
+    carry, total = sipitch.cell(BIT[0]), sipitch.cell(BIT[1])
+    full = kits.cell(FULL_ADDER)
+    inside = attribute(total.one("pin", "CO_N"), "capacitance")
+    rows = []
+    # CO_N and S_N are the complements of COUT and SUM, so each edge stands beside the opposite one
+    for label, ours_stages, theirs_stages, extra in (
+        ("CI -> CO_N", [(carry, "CI", "CO_N")], [(full, "CIN", "COUT")], inside),
+        ("CI -> S_N", [(carry, "CI", "CO_N"), (total, "CO_N", "S_N")], [(full, "CIN", "SUM")], 0.0),
+    ):
+        ours = {edge: path(sipitch, ours_stages, edge, load=load + extra, side=load) for edge in FLIP}
+        theirs = {edge: path(kits, theirs_stages, FLIP[edge], load=load) for edge in FLIP}
+        for figure, place in (("cell_{}", 0), ("{}_transition", 1)):
+            for edge in FLIP:
+                rows.append((f"{label} {figure.format(edge)}", "ps", ours[edge][place], theirs[edge][place]))
+    energies = [
+        ("carry arc rise plus fall energy", [(carry, "CI", "CO_N")], [(full, "CIN", "COUT")], load + inside),
+        ("sum arc rise plus fall energy", [(total, "CO_N", "S_N")], [(full, "CIN", "SUM")], load),
+    ]
+    for figure, ours_stages, theirs_stages, ours_load in energies:
+        ours = sum(path(sipitch, ours_stages, edge, load=ours_load)[2] for edge in FLIP)
+        theirs = sum(path(kits, theirs_stages, edge, load=load)[2] for edge in FLIP)
+        rows.append((figure, "fJ", ours, theirs))
+    for key, figure, unit in (("cell_leakage_power", "leakage", "pW"), ("area", "area", "um2")):
+        rows.append((figure, unit, attribute(carry, key) + attribute(total, key), attribute(full, key)))
+    ours = sum(attribute(cell.one("pin", "CI"), "capacitance") for cell in (carry, total))
+    rows.append(("CI capacitance", "fF", ours, attribute(full.one("pin", "CIN"), "capacitance")))
+    return [(figure, unit, ours * SCALE[unit], theirs * SCALE[unit]) for figure, unit, ours, theirs in rows]
+
+
+def adder_bit_report(corners, lib_dir, load=LOAD_PF):
+    lines = [f"{BIT[0]} with {BIT[1]} beside {FULL_ADDER}, input slew {SLEW_NS:g} ns, {load:g} pF on each output"]
+    for corner in list(dict.fromkeys(corners)):
+        kit.corner(corner)
+        ours = Path(lib_dir) / f"sipitch__{corner}.lib"
+        theirs = KIT_LIBRARY / f"sky130_fd_sc_hd__{corner}.lib"
+        sipitch = sipitch_library(read_text(ours, ours), ours.name)
+        kits = kit_library(read_text(kit.pdk_root() / theirs, f"PDK_ROOT/sky130A/{theirs}"), [FULL_ADDER], theirs.name)
+        rows = adder_bit(sipitch, kits, load)
+        labels = [f"{figure} ({unit})" for figure, unit, _, _ in rows]
+        width = max(len(label) for label in labels)
+        lines += ["", f"adder bit at {corner}", f"{'figure':<{width}}  {'sipitch':>10}  {'kit':>10}  {'ratio':>7}"]
+        for label, (_, unit, mine, other) in zip(labels, rows):
+            places = DECIMALS[unit]
+            ratio = f"{mine / other:.3f}" if other else "none"
+            lines.append(f"{label:<{width}}  {mine:>10.{places}f}  {other:>10.{places}f}  {ratio:>7}")
+        total = sipitch.cell(BIT[1])
+        lines += ["", f"{BIT[1]} alone at {corner}, each input edge"]
+        for related in input_pins(total):
+            delays = [path(sipitch, [(total, related, "S_N")], edge, load=load)[0] * SCALE["ps"] for edge in FLIP]
+            lines.append(f"{related} -> S_N cell_rise and cell_fall (ps)  {delays[0]:.1f}  {delays[1]:.1f}")
+    return lines
 
 
 def kit_stages(source, equivalent, related):
@@ -424,9 +485,9 @@ def report(cells, corners, lib_dir, load=LOAD_PF):
     return lines
 
 
-def run(cells, corners, lib_dir, load=LOAD_PF):
+def run(cells, corners, lib_dir, load=LOAD_PF, adder=False):
     try:
-        lines = report(cells, corners, lib_dir, load)
+        lines = adder_bit_report(corners, lib_dir, load) if adder else report(cells, corners, lib_dir, load)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"sipitch datasheet: {error}")
         return 1

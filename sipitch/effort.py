@@ -709,24 +709,22 @@ def cell_table(cell, corner, constants, result):
     return "\n".join(lines)
 
 
-def chain_delays(netlist, cell, load_ff, constants, junction):
-    """ps from the chain input to the chain output of a cell for each input edge, worst over the side states"""
-    pin, output = library.CELLS[cell].chain
-    states = library_arcs(cell).get((pin, output))
-    if not states:
-        raise EffortError(f"{cell}: {output} does not follow {pin}")
+def arc_delays(netlist, cell, load_ff, constants, junction):
+    """{(pin, output): {input edge: ps}} with load_ff on the output, worst over the side states"""
     return {
-        edge: max(predict(netlist, pin, output, state, edge, load_ff, constants, junction) for state in states)
-        for edge in ("rise", "fall")
+        (pin, output): {
+            edge: max(predict(netlist, pin, output, state, edge, load_ff, constants, junction) for state in states)
+            for edge in ("rise", "fall")
+        }
+        for (pin, output), states in library_arcs(cell).items()
     }
 
 
-def chain_table(cell, corner, load_ff, delays):
-    pin, output = library.CELLS[cell].chain
-    return (
-        f"  {pin} to {output} with {load_ff:g} fF on {output}: "
-        f"{delays['rise']:.4g} ps for {pin} rising, {delays['fall']:.4g} ps for {pin} falling"
-    )
+def arc_table(load_ff, delays):
+    lines = [f"  predicted delay with {load_ff:g} fF on the output, for each edge of the input:"]
+    for (pin, output), edges in delays.items():
+        lines.append(f"    {pin} to {output}: {edges['rise']:.4g} ps rising, {edges['fall']:.4g} ps falling")
+    return "\n".join(lines)
 
 
 def run(cells, corners, calibration, extracted, schematic, work, load_ff=None):
@@ -745,8 +743,8 @@ def run(cells, corners, calibration, extracted, schematic, work, load_ff=None):
                 result = cell_effort(*netlists[cell], arcs[cell], constants[corner], rates)
                 table = cell_table(cell, corner, constants[corner], result)
                 if load_ff is not None:
-                    delays = chain_delays(netlists[cell][1], cell, load_ff, constants[corner], rates)
-                    table += "\n" + chain_table(cell, corner, load_ff, delays)
+                    delays = arc_delays(netlists[cell][1], cell, load_ff, constants[corner], rates)
+                    table += "\n" + arc_table(load_ff, delays)
                 tables.append(table)
     except RuntimeError as error:
         print(f"sipitch effort: {error}")

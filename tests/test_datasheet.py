@@ -201,6 +201,23 @@ def test_maj3_into_inv_composes_by_hand():
     assert energy == pytest.approx(0.013 - 0.0044)
 
 
+def test_a_side_load_on_the_net_between_stages_slows_the_first():
+    kits = synthetic_kit()
+    stages = datasheet.kit_stages(kits, datasheet.EQUIVALENTS["sip_maj3i_1"][0], "CI")
+    # 0.001 pF beside the inverter's pin puts maj3 at the 0.003 pF end of its load index:
+    # X falls in 0.030 ns with a 0.06 ns slew, then the inverter rises in 0.225 ns
+    delay, transition, _, inside = datasheet.path(kits, stages, "rise", side=0.001)
+    assert delay == pytest.approx(0.255)
+    assert transition == pytest.approx(0.085)
+    assert inside == pytest.approx(0.002)
+
+
+def test_datasheet_needs_cells_or_the_adder_bit(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["datasheet"])
+    assert "needs cells or --adder-bit" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize(
     "options, message",
     [({"inv_function": "(A)"}, "Y is \\(A\\), not !A"), ({"maj3_inputs": ("A", "B", "CI")}, "has inputs A, B, CI")],

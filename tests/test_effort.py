@@ -405,3 +405,9 @@ def test_prediction_charges_the_cells_own_capacitance(edge):
 def test_prediction_of_an_output_that_does_not_follow_fails():
     with pytest.raises(effort.EffortError, match="does not follow"):
         effort.predict(netlist("and2"), "A", "Y", {"B": 0}, "rise", 10.0, CONSTANTS, None)
+
+
+def test_arc_delays_take_the_worst_side_state():
+    # sip_cbuf_2 is in the cell table with the one arc A to Y
+    delays = effort.arc_delays(cbuf("extracted"), "sip_cbuf_2", 10.0, CONSTANTS, RATES)
+    assert delays == {("A", "Y"): {"rise": pytest.approx(2.5 * 11.82), "fall": pytest.approx(2.5 * 11.82)}}
