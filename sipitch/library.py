@@ -185,6 +185,7 @@ CELLS = {
             chain=("CI", "CO_N"),
             kit_equivalent=("sky130_fd_sc_hd__fa_1",),
             notes="mirror sum from the inverted carry",
+            max_capacitance={"S_N": 0.024},
         ),
         Cell(
             "sip_inc_1",

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -80 -60 80 {}
+L 4 60 -80 60 80 {}
+L 4 -80 -60 -60 -60 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 60 -60 60 {}
+L 4 60 0 80 0 {}
+L 4 -20 -100 -20 -80 {}
+L 4 -20 80 -20 100 {}
+L 4 20 -100 20 -80 {}
+L 4 20 80 20 100 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=A dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=B dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=CI dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=CO_N dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=S_N dir=out}
+B 5 -22.5 -102.5 -17.5 -97.5 {name=VPWR dir=inout}
+B 5 -22.5 97.5 -17.5 102.5 {name=VGND dir=inout}
+B 5 17.5 -102.5 22.5 -97.5 {name=VPB dir=inout}
+B 5 17.5 97.5 22.5 102.5 {name=VNB dir=inout}
+T {@symname} 0 -20 0 0 0.25 0.25 {hcenter=true}
+T {@name} 65 -95 0 0 0.2 0.2 {}
+T {A} -55 -67 0 0 0.2 0.2 {}
+T {B} -55 -27 0 0 0.2 0.2 {}
+T {CI} -55 13 0 0 0.2 0.2 {}
+T {CO_N} -55 53 0 0 0.2 0.2 {}
+T {S_N} 55 -7 0 1 0.2 0.2 {}
+T {VPWR} -25 -75 0 1 0.15 0.15 {}
+T {VGND} -25 63 0 1 0.15 0.15 {}
+T {VPB} 25 -75 0 0 0.15 0.15 {}
+T {VNB} 25 63 0 0 0.15 0.15 {}
