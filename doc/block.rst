@@ -15,10 +15,10 @@ The top, ``block/sip_block.v``, is written by hand until the tiler exists. It ho
      - Rows
      - Cells
      - Ports
-   * - carry
+   * - adder
      - 6
-     - sip_maj3i_1 in rows 0 to 4 and sip_maj3i_2 in the top row, which drives the carry out of the chain. The odd rows take A and B through two sky130_fd_sc_hd__inv_1, as the adder's odd rows do, so that the chain leaves true.
-     - ``maj_a[5:0]``, ``maj_b[5:0]``, ``maj_ci``, ``maj_co``
+     - sip_maj3i_1 with sip_sumi_1 in each row, except the top row, whose carry cell is sip_maj3i_2, which drives the carry out of the chain. The even rows drive S through an inv_1. The odd rows take A and B through two sky130_fd_sc_hd__inv_1 and give S and the carry true, as the adder's odd rows do.
+     - ``add_a[5:0]``, ``add_b[5:0]``, ``add_ci``, ``add_s[5:0]``, ``add_co``
    * - incrementer
      - 8
      - sip_inc_1 in the even rows and sip_incb_1 in the odd rows.
@@ -44,7 +44,7 @@ Flow settings
      - The platform's met4 and met5 power grid stops with PDN-0185 in a core under about 28.8 um wide and 11 rows high. The core of 35 um gives 12 rows.
    * - ``PLACE_DENSITY``
      - 0.35
-     - The cells fill under a quarter of the core.
+     - The cells fill under a third of the core.
    * - ``DONT_BUFFER_PORTS``
      - 1
      - The ports reach the chain cells directly. A first run without it on 2026-12-20, outside CI, put 38 port buffers (380 um2) into the block, more than the cells themselves.
@@ -55,7 +55,7 @@ Flow settings
 Results
 -------
 
-The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of 0106053, which added sip_maj3i_2 to the block, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
+The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of b0650f2, which made the carry chain an adder with sip_sumi_1, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +63,19 @@ The figures below are from the ``make block`` stage of ``.ci/run`` on a clean cl
    * - Figure
      - Value
    * - instances, without fill
-     - 42: 18 row cells of the library (five sip_maj3i_1, one sip_maj3i_2 and four of each other cell), 10 inv_1 and 14 taps
+     - 51: 24 row cells of the library (five sip_maj3i_1, one sip_maj3i_2, six sip_sumi_1 and four of each other cell), 13 inv_1 and 14 taps
    * - fill instances
-     - 133
+     - 121
    * - orientation of the library's cells
-     - 10 in R0 and 8 in MX
+     - 14 in R0 and 10 in MX
    * - cell area
-     - 254.0 um2 (198.9 um2 of the library's cells, 37.5 um2 of inv_1, 17.5 um2 of taps)
+     - 332.8 um2 (266.5 um2 of the library's cells, 48.8 um2 of inv_1, 17.5 um2 of taps)
    * - core area
      - 1126.1 um2
    * - utilisation
-     - 22.6%
+     - 29.6%
    * - wire length
-     - 583 um (met1 144 um, met2 381 um, met3 57 um), 182 vias
+     - 702 um (met1 226 um, met2 338 um, met3 138 um), 258 vias
    * - detailed routing violations
      - 0
    * - worst setup slack
@@ -83,8 +83,8 @@ The figures below are from the ``make block`` stage of ``.ci/run`` on a clean cl
    * - worst hold slack
      - 4.11 ns
    * - sign-off ``routed``
-     - 8 of 8 items. Each drawn row cell is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 228 devices.
+     - 9 of 9 items. Each drawn row cell is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 318 devices.
 
-The block with the four central cells alone (the run of ``.ci/run`` on a clean clone of ad4084d) had 38 instances, 227.7 um2 of cells, 517 um of wire and a worst setup slack of 3.56 ns on the same path.
+Earlier runs of the same stage: with the four central cells alone (ad4084d) the block had 38 instances, 227.7 um2 of cells, 517 um of wire and a worst setup slack of 3.56 ns, and with a carry chain of sip_maj3i_1 and sip_maj3i_2 but no sum cells (0106053) 42 instances, 254.0 um2, 583 um and 3.52 ns, on the same path.
 
 The slack comes from OpenSTA in the flow, at the typical corner only, with the parasitics that the flow estimates. The sign-off does not judge the block's timing, antennas or density.

@@ -12,12 +12,12 @@ Areas and checks below are from the sign-off run named in each section, and devi
 Sizing
 ------
 
-sip_maj3i_1 and sip_maj3i_2 are sized by logical effort from the calibration's Cg, Rn and Rp for their loads, as their sections describe. The other cells were sized before the calibration existed, from the row template and the li1 routing. Each of their devices is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1 and in all of sip_incb_1, whose pFETs are 0.42 um like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. Their sizing by logical effort for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
+sip_maj3i_1, sip_maj3i_2 and sip_sumi_1 are sized by logical effort from the calibration's Cg, Rn and Rp for their loads, as their sections describe. The other cells were sized before the calibration existed, from the row template and the li1 routing. Each of their devices is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1 and in all of sip_incb_1, whose pFETs are 0.42 um like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. Their sizing by logical effort for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
 
 Area
 ----
 
-The areas below are the figure ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, and ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
+The areas below are the figure ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), and ``sip_sumi_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of b0650f2 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
 
 .. list-table::
    :header-rows: 1
@@ -43,6 +43,13 @@ The areas below are the figure ``sip_prio_1.area_um2`` of ``signoff run signoff/
      - sky130_fd_sc_hd__maj3_2 (4.14 um) with inv_2 (1.38 um)
      - 15.01
      - 1.00
+   * - sip_sumi_1
+     - 9
+     - 4.14
+     - 11.26
+     - sky130_fd_sc_hd__fa_1 (7.36 um) for the whole bit, with sip_maj3i_1
+     - 20.02
+     - 1.00 (the pair, 20.02 um2)
    * - sip_prio_1
      - 7
      - 3.22
@@ -79,7 +86,7 @@ The areas below are the figure ``sip_prio_1.area_um2`` of ``signoff run signoff/
      - 15.01
      - 0.92
 
-The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, and sip_maj3i_2 has the area of the kit's pair at twice the drive, and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. sip_incb_1 has 14 devices and takes 1.10 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.92 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions; xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
+The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, sip_maj3i_2 has the area of the kit's pair at twice the drive, sip_maj3i_1 with sip_sumi_1 (24 devices) has the area of fa_1 (28 devices), and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. sip_incb_1 has 14 devices and takes 1.10 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.92 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions; xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
 
 Characterisation
 ----------------
@@ -100,7 +107,7 @@ Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns).
    * - leakage
      - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
    * - max_capacitance
-     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 82 fF on CO_N of sip_maj3i_2, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1, 24 fF on S and 27 fF on CO of sip_incb_1
+     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 82 fF on CO_N of sip_maj3i_2, 24 fF on S_N of sip_sumi_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1, 24 fF on S and 27 fF on CO of sip_incb_1
    * - Verilog delay
      - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
 
@@ -1164,6 +1171,294 @@ One connection uses met1 in the band: CO_N, from the riser at the left end to th
 A bare strip of ten gate columns would be ten sites. The middle channel between the pd_ci link and the pu_ci link holds two li1 tracks, where a third would need 0.85 um against 0.81 um. B's wire therefore runs above A's and picks up B through a high poly contact on a stack gate next to the B pair, whose 1.0 um pFET diffusion must stay 0.25 um long (poly.7) and 0.235 um from that contact (about 0.28 um). The CI riser over the first CI gate, with the raised diffusion for its pd_ci contact, takes about 0.4 um, and B's contact on the last gate must clear the CO_N riser (about 0.12 um). No eleven-site arrangement was found. The chain sites at x = 0.60 and 5.335 um lie off the met2 track grid.
 
 ``cells/sip_maj3i_2/draw.py`` writes the layout.
+
+sip_sumi_1
+----------
+
+The sum cell of the adder. S_N = !(((A|B|CI) & CO_N) | (A&B&CI)), the mirror sum, which reads the row's inverted carry from sip_maj3i_1. In the adder's odd rows A, B and CI arrive complemented and CO_N is the true carry, and because the sum is self-dual the same cell then gives S true.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Gate width (um)
+     - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+     - Other mcon sites outside the band
+   * - A
+     - input
+     - 3.30
+     -
+     - x 2.57 at y = 0.85 um
+   * - B
+     - input
+     - 3.30
+     -
+     - x 3.05 at y = 0.85 um
+   * - CI
+     - input
+     - 1.68
+     - 3.535, 1.89 and 3.535
+     -
+   * - CO_N
+     - input
+     - 0.84
+     - 0.53, 0.53
+     -
+   * - S_N
+     - output
+     -
+     -
+     - x 0.19 and 3.875 at y = 0.51, 0.85 and 1.87 um, x 0.18 to 0.34 and 3.875 at y = 2.21 um
+
+CO_N is a chain pin of this cell too, because the tiler joins CO_N of sip_maj3i_1 to it at the output jog.
+
+The pull-down joins S_N through M4 (CO_N) to sn1, and sn1 to VGND through M1 (A), M2 (B) and M3 (CI) in parallel. In parallel with that branch, M5 (CI), M6 (B) and M7 (A) form a stack three high from S_N to VGND through sn2 and sn3. The pull-up has the same topology towards VPWR (sp1, sp2, sp3). CI and CO_N are on the devices next to the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Drain, gate, source
+   * - M1
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - sn1, A, VGND
+   * - M2
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - sn1, B, VGND
+   * - M3
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - sn1, CI, VGND
+   * - M4
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - S_N, CO_N, sn1
+   * - M5
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - S_N, CI, sn2
+   * - M6
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - sn2, B, sn3
+   * - M7
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - sn3, A, VGND
+   * - M8
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - sp1, A, VPWR
+   * - M9
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - sp1, B, VPWR
+   * - M10
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - sp1, CI, VPWR
+   * - M11
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - S_N, CO_N, sp1
+   * - M12
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - S_N, CI, sp2
+   * - M13
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - sp2, B, sp3
+   * - M14
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - sp3, A, VPWR
+
+Sizing
+~~~~~~
+
+CI and CO_N are on the carry path: CI loads the chain of every row, and CO_N loads the carry cell of the same row. Their devices are therefore the narrowest that the row template allows (0.42 um, 1.68 um of CI gate in all, which is what the sizing of sip_maj3i_1 assumed), and the sum's drive comes from the A and B devices, which take the widest single-finger devices that the row holds (0.65 um nFETs, 1.0 um pFETs). The load of S_N is the row's inv_1 in even rows (2.3 fF in the kit's Liberty) and a strap to the stack's S port in odd rows, about 5 fF in all. The sum leaves the chain, so its delay adds to the adder's only once, at the last row.
+
+``sipitch effort sip_sumi_1 --load 5``, run on 2026-12-20 in the working tree with the cells of commit b0650f2, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cin tt (fF)
+     - g rise tt
+     - g fall tt
+     - Cin ss (fF)
+     - g rise ss
+     - g fall ss
+   * - A, B
+     - 3.67
+     - 11.03
+     - 4.27
+     - 3.45
+     - 10.69
+     - 4.69
+   * - CI
+     - 1.87
+     - 6.10
+     - 2.17
+     - 1.75
+     - 5.92
+     - 2.39
+   * - CO_N
+     - 0.93
+     - 3.05
+     - 0.95
+     - 0.88
+     - 2.96
+     - 1.04
+
+S_N carries 2.01 fF of its own at tt (p = 6.57 rising and 2.34 falling) and 2.11 fF at ss. The rising logical efforts are high because the 0.42 um CI and CO_N pFETs sit in every pull-up path. At 5 fF and a slew of 0.122 ns, the committed Liberty (``sipitch datasheet --adder-bit`` on the Liberty of b0650f2, 2026-12-20) and the prediction give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+   * - CI falling, S_N rising
+     - 390.3
+     - 426.3
+     - 624.5
+     - 586.8
+   * - CI rising, S_N falling
+     - 137.9
+     - 151.8
+     - 219.6
+     - 236.7
+   * - CO_N falling, S_N rising
+     - 342.6
+     - 426.3
+     - 556.5
+     - 586.8
+   * - CO_N rising, S_N falling
+     - 116.3
+     - 132.5
+     - 179.5
+     - 206.5
+
+Here the prediction lies above the Liberty (1.05 to 1.24 times at tt), where for sip_maj3i_1 it lay below. The prediction takes the worst side state's resistance for both edges, the path through one 0.42 um pFET of CI or CO_N and one other 0.42 um pFET (60.8 kOhm at tt), while the characterisation takes the slowest side state by simulation. Which state that was, and whether it is the one the prediction takes, was not compared.
+
+The adder bit beside fa_1
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``sipitch datasheet --adder-bit`` (part of ``make datasheet``) sets sip_maj3i_1 with sip_sumi_1 beside sky130_fd_sc_hd__fa_1, at an input slew of 0.122 ns with 5 fF on each output. CO_N drives the sum cell's CO_N pin besides the 5 fF, and the sum follows the carry through it (CI to CO_N to S_N), the path that a carry takes in a ripple adder. CO_N and S_N are the complements of COUT and SUM, so each edge stands beside the opposite edge of fa_1 (the CO_N rise beside the COUT fall). The energy rows compare one arc of each cell with the same output's arc of fa_1. The table below is that command's output on the Liberty of b0650f2 (2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt fa_1
+     - ss sipitch
+     - ss fa_1
+   * - CI to CO_N cell_rise (ps)
+     - 209.7
+     - 399.2
+     - 287.4
+     - 853.8
+   * - CI to CO_N cell_fall (ps)
+     - 124.9
+     - 193.9
+     - 191.9
+     - 339.9
+   * - CI to CO_N rise_transition (ps)
+     - 210.2
+     - 81.2
+     - 300.3
+     - 163.6
+   * - CI to CO_N fall_transition (ps)
+     - 97.4
+     - 73.0
+     - 162.1
+     - 123.8
+   * - CI to S_N cell_rise (ps)
+     - 458.3
+     - 463.3
+     - 765.3
+     - 1032.6
+   * - CI to S_N cell_fall (ps)
+     - 353.9
+     - 517.2
+     - 540.2
+     - 1059.2
+   * - CI to S_N rise_transition (ps)
+     - 435.6
+     - 88.9
+     - 716.9
+     - 176.8
+   * - CI to S_N fall_transition (ps)
+     - 124.0
+     - 71.4
+     - 200.6
+     - 121.1
+   * - carry arc rise plus fall energy (fJ)
+     - 10.76
+     - 17.42
+     - 8.98
+     - 11.09
+   * - sum arc rise plus fall energy (fJ)
+     - 12.60
+     - 17.09
+     - 10.35
+     - 10.84
+   * - leakage (pW)
+     - 5.26
+     - 7.30
+     - 11.55
+     - 9699.21
+   * - area (um2)
+     - 20.019
+     - 20.019
+     - 20.019
+     - 20.019
+   * - CI capacitance (fF)
+     - 5.582
+     - 4.523
+     - 5.487
+     - 4.398
+
+The pair takes the area of fa_1 (16 sites against 16). Its carry takes 0.53 and 0.65 times the delay of fa_1's at tt and 0.34 and 0.56 at ss, and its CI loads 1.23 times the CIN of fa_1. The sum through the carry takes 0.99 and 0.68 times fa_1's at tt, and its rising edge has a transition 4.9 times slower. S_N has no buffer, and the Liberty holds the slowest side state, in which S_N rises through the 0.42 um CO_N and CI pFETs in series (A and B low). In a ripple adder CO_N cannot fall with A and B both low, so on the carry's own path one of the 1.0 um A and B pFETs conducts instead, and the table is pessimistic there.
+
+Layout
+~~~~~~
+
+Nine sites (4.14 um). Both networks read CO_N, CI, B, A, A, B, CI from left to right, with the nFET nodes [S_N] M4 [sn1] M3 [VGND] M2 [sn1] M1 [VGND] M7 [sn3] M6 [sn2] M5 [S_N] and the same for the pFETs, so S_N sits at both ends and the three gate pairs nest without crossing. The two A gates sit side by side and share a poly bridge. Every gate contact sits at y = 1.075 um, the only height that keeps 0.19 um from the 0.65 um nFETs (licon.14) and 0.235 um from the 1.0 um pFETs (licon.9).
+
+One connection uses met1 in the band: S_N, from the riser at the left end to the one at the right end (x 0.075 to 4.02 um, y 1.185 to 1.475 um). Every gate link and the sn1 and sp1 links lie between the two ends, so li1 cannot join them, and poly cannot carry a diffusion net. Magic's ``lef write`` puts the strip into PIN S_N.
+
+The aim of eight sites (3.68 um) was not met. With every gate contact at y = 1.075 um, A's pin needs the 0.85 um track under its contact, so B and CI must both pass above it. Their left gates sit between the sn1 link over the VGND contact and the sp1 link under the VPWR contact, which can go no higher than 1.855 to 2.025 um, so each of them climbs one li1 level, and each climb is its own li1 column at the li1 pitch of 0.34 um (li.1 and li.3). The columns from the left are the S_N riser, the CO_N pin, the sn1 riser and sp1 drop, the VPWR contact, the sp1 riser, the CI climb, the B climb and the A pin stub. B's right gate follows 0.48 um on (poly.2 between the A and B contact pads at the same height), and CI's right gate 0.485 um on (the 0.25 um step to the narrow diffusion, poly.7, with poly.4). With the edge spacing that is 4.045 um. In the order of the plan (A B CI CO_N CI B A), S_N sits in the middle, and its li1 from the nFET to the pFET drains is a wall that A, B and CI all cross: poly carries one (CI, under a split CO_N column), the band one more, and the third has no route at any width.
+
+CI carries 1.44 fF of wiring, the most of any pin, because its li1 runs from x = 0.925 to 3.62 um. The chain sites lie off the met2 track grid, as in sip_maj3i_2.
+
+``cells/sip_sumi_1/draw.py`` writes the layout.
 
 sip_prio_1
 ----------

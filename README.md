@@ -32,6 +32,7 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 |---|---|---|
 | sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | sized by logical effort, drawn in seven sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_maj3i_2 | as sip_maj3i_1, twice the drive | sized by logical effort, drawn in twelve sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_sumi_1 | S_N = !(((A\|B\|CI)&CO_N) \| (A&B&CI)), mirror sum | sized by logical effort, drawn in nine sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, NAND2, OAI21 and NOR2 | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
@@ -50,7 +51,7 @@ The other cells of the plan and the datapaths are not built yet. Each of them ha
 | committed abstracts | `lef/` |
 | committed Liberty, one file a corner (`sipitch characterise`, from the netlists of `signoff extract`) | `lib/` |
 | Verilog models with delays from the typical Liberty (`sipitch verilog`) | `cells/NAME/NAME.v` |
-| cell sizes, areas, delays, energy and leakage beside the kit's equivalents | `doc/cells.rst`; `make datasheet` prints the figures |
+| cell sizes, areas, delays, energy and leakage beside the kit's equivalents, and the adder bit beside fa_1 | `doc/cells.rst`; `make datasheet` prints the figures |
 | the kit's inv_1 against the published figures, and Cg, Rn and Rp at each corner | `doc/calibration.rst`; `make calibrate` prints both tables and writes `build/calibration.json` |
 | the routed block: cells, core area, wire length and slack | `doc/block.rst`; the flow's reports in `build/block/flow/reports/` |
 | input capacitance, logical effort and parasitic delay of each cell, from the calibration and the extracted netlists | `make effort` (`sipitch effort`) |
