@@ -5,7 +5,7 @@ Every cell is a row cell on the unithd site (0.46 um wide, 2.72 um high) that ab
 
 Port order follows the kit: inputs, outputs, then VPWR, VGND, VPB and VNB. The schematic (``cells/NAME/NAME.sch``), the port numbers of the layout (``cells/NAME/NAME.mag``) and the committed LEF (``lef/NAME.lef``) use the same order.
 
-Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_prio_1 and on 2026-12-20 for the others.
+Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout, and also that every signal pin has an mcon site on one of the met1 tracks outside the band (y = 0.51, 0.85, 1.87 or 2.21 um), so that no pin can be reached only through the band. A of sip_inc_1 and of sip_incb_1 and REQ of sip_prio_1 have no such site yet, and each stands in ``signoff/pending``. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_prio_1 and on 2026-12-20 for the others.
 
 Areas and checks below are from the sign-off run named in each section, and device sizes are from the schematic netlist that LVS matched to the layout.
 

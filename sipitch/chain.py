@@ -423,15 +423,14 @@ def _problem(jog):
             "only where its met1 pad meets met1")
 
 
-def _check_pin(layout, li1_pieces, pin):
+def _labelled(layout, li1_pieces, pin):
+    """(indices of the li1 pieces that carry a label of pin, reason when there are none)"""
     labels = [label for label in layout.labels if label.text == pin]
     on_li1 = [label for label in labels if label.layer in LI1]
     if not on_li1:
         if labels:
-            reason = f"label {pin} is on {labels[0].layer}, not li1"
-            return PinResult(pin, False, reason=reason)
-        return PinResult(pin, False, reason=f"no label {pin}")
-
+            return set(), f"label {pin} is on {labels[0].layer}, not li1"
+        return set(), f"no label {pin}"
     found = {
         i
         for label in on_li1
@@ -439,7 +438,14 @@ def _check_pin(layout, li1_pieces, pin):
         if any(_meets(rect, label.box) for rect in piece)
     }
     if not found:
-        return PinResult(pin, False, reason=f"label {pin} touches no li1")
+        return set(), f"label {pin} touches no li1"
+    return found, ""
+
+
+def _check_pin(layout, li1_pieces, pin):
+    found, reason = _labelled(layout, li1_pieces, pin)
+    if reason:
+        return PinResult(pin, False, reason=reason)
     if len(found) > 1:
         reason = f"labels of {pin} sit on {len(found)} separate li1 pieces"
         return PinResult(pin, False, reason=reason)
@@ -450,6 +456,23 @@ def _check_pin(layout, li1_pieces, pin):
     return PinResult(pin, not problems, jogs, ", ".join(problems))
 
 
+def _check_site(layout, li1_pieces, pin):
+    found, reason = _labelled(layout, li1_pieces, pin)
+    if reason:
+        return PinResult(pin, False, reason=reason)
+    jogs = tuple(
+        jog
+        for index in sorted(found)
+        for height in kit.OUTER_TRACKS
+        for jog in [_jog(layout, li1_pieces[index], height)]
+        if jog.sites
+    )
+    if not jogs:
+        tracks = ", ".join(f"{height:g}" for height in kit.OUTER_TRACKS)
+        return PinResult(pin, False, reason=f"no mcon fits on the tracks at y = {tracks} outside the band")
+    return PinResult(pin, True, jogs)
+
+
 def check(path, pins):
     pins = (pins,) if isinstance(pins, str) else tuple(pins)
     if not pins:
@@ -457,6 +480,16 @@ def check(path, pins):
     layout = read(path)
     li1_pieces = pieces(layout.li1)
     return [_check_pin(layout, li1_pieces, pin) for pin in pins]
+
+
+def check_sites(path, pins):
+    """for each signal pin, the mcon sites of its li1 on the met1 tracks outside the band"""
+    pins = (pins,) if isinstance(pins, str) else tuple(pins)
+    if not pins:
+        raise ValueError("no pins to check")
+    layout = read(path)
+    li1_pieces = pieces(layout.li1)
+    return [_check_site(layout, li1_pieces, pin) for pin in pins]
 
 
 def _site(jog):
@@ -481,14 +514,17 @@ def run(names, root):
             print(f"error {name}: unknown cell")
             status = 1
             continue
+        path = Path(root) / "cells" / name / f"{name}.mag"
+        signals = cell.inputs + tuple(cell.outputs)
         try:
-            results = check(Path(root) / "cells" / name / f"{name}.mag", cell.chain)
+            results = [("", result) for result in check(path, cell.chain)]
+            results += [(" site", result) for result in check_sites(path, signals)]
         except LayoutError as error:
             print(f"error {name}: {error}")
             status = 1
             continue
-        for result in results:
-            print(f"{'pass' if result.passed else 'fail'} {name} {describe(result)}")
+        for kind, result in results:
+            print(f"{'pass' if result.passed else 'fail'}{kind} {name} {describe(result)}")
             if not result.passed:
                 status = 1
     return status

@@ -19,6 +19,9 @@ MET2_OFFSET = 0.23
 JOG_IN = 0.85
 JOG_OUT = 1.87
 
+# the met1 tracks outside the band, where every signal pin keeps an mcon site
+OUTER_TRACKS = (0.51, 0.85, 1.87, 2.21)
+
 MCON = 0.17
 MET1_MCON_ENCLOSURE = 0.03
 MET1_MCON_END_ENCLOSURE = 0.06

@@ -114,15 +114,69 @@ def test_missing_file_raises():
 def test_run_reports_each_pin(tmp_path, capsys):
     cell = tmp_path / "cells" / "sip_maj3i_1"
     cell.mkdir(parents=True)
-    shutil.copy(CASES / "good.mag", cell / "sip_maj3i_1.mag")
-    assert chain.run(["sip_maj3i_1"], tmp_path) == 0
+    shutil.copy(CASES / "site_good.mag", cell / "sip_maj3i_1.mag")
+    # the case has no B, so the run fails on B's site alone
+    assert chain.run(["sip_maj3i_1"], tmp_path) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines == [
         "pass sip_maj3i_1 CI: 0.85 at x 0.385..0.715 (track 0.51), "
         "1.87 at x 0.385..0.715 (track 0.51)",
         "pass sip_maj3i_1 CO_N: 0.85 at x 1.335..1.465 (no track), "
         "1.87 at x 1.335..1.465 (no track)",
+        "pass site sip_maj3i_1 A: 0.85 at x 1.035..1.065 (no track)",
+        "fail site sip_maj3i_1 B: no label B",
+        "pass site sip_maj3i_1 CI: 0.85 at x 0.385..0.715 (track 0.51), "
+        "1.87 at x 0.385..0.715 (track 0.51)",
+        "pass site sip_maj3i_1 CO_N: 0.85 at x 1.335..1.465 (no track), 1.87 at x 1.335..1.465 (no track)",
     ]
+
+
+# pin sites on the tracks outside the band
+
+def sites(case, pins=("A",)):
+    return {result.pin: result for result in chain.check_sites(CASES / f"{case}.mag", pins)}
+
+
+def test_pin_with_a_site_at_0_85_passes():
+    found = sites("site_good")["A"]
+    assert found.passed
+    assert [jog.height for jog in found.jogs] == [170]
+    assert found.jogs[0].sites == ((207, 213),)
+
+
+def test_pin_one_unit_short_of_a_site_fails():
+    found = sites("site_short")["A"]
+    assert not found.passed
+    assert found.reason == "no mcon fits on the tracks at y = 0.51, 0.85, 1.87, 2.21 outside the band"
+
+
+def test_pin_only_inside_the_band_fails():
+    found = sites("site_band")["A"]
+    assert not found.passed
+    assert "outside the band" in found.reason
+
+
+def test_missing_pin_fails_its_site():
+    found = sites("site_good", ("A", "B"))
+    assert found["A"].passed
+    assert not found["B"].passed and found["B"].reason == "no label B"
+
+
+# cells whose pins keep no site outside the band, until their redraw; each must still fail
+SITE_MISSES = {("sip_inc_1", "A"), ("sip_incb_1", "A"), ("sip_prio_1", "REQ")}
+
+
+def drawn():
+    return sorted(name for name in CELLS if (REPOSITORY / "cells" / name / f"{name}.mag").is_file())
+
+
+@pytest.mark.parametrize("name", drawn())
+def test_every_signal_pin_of_a_drawn_cell_has_a_site(name):
+    cell = CELLS[name]
+    found = chain.check_sites(REPOSITORY / "cells" / name / f"{name}.mag", cell.inputs + tuple(cell.outputs))
+    failed = {(name, result.pin) for result in found if not result.passed}
+    listed = {miss for miss in SITE_MISSES if miss[0] == name}
+    assert failed == listed
 
 
 def test_run_fails_on_failing_pin(tmp_path, capsys):
@@ -148,12 +202,9 @@ def test_run_fails_on_unknown_cell(tmp_path, capsys):
     assert "unknown cell" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize(
-    "name, pins",
-    [("sip_maj3i_1", ("CI", "CO_N")), ("sip_prio_1", ("KILL_IN", "KILL_OUT_N")), ("sip_inc_1", ("CI", "CO_N")), ("sip_incb_1", ("CI_N", "CO"))],
-)
-def test_real_cell_passes(name, pins):
-    assert CELLS[name].chain == pins
+@pytest.mark.parametrize("name", drawn())
+def test_real_cell_passes(name):
+    pins = CELLS[name].chain
     found = chain.check(REPOSITORY / "cells" / name / f"{name}.mag", pins)
     failed = [f"{result.pin}: {result.reason}" for result in found if not result.passed]
     assert not failed

@@ -64,4 +64,4 @@ The other cells of the plan and the datapaths are not built yet. Each of them ha
 
 The comparison with synthesised sky130_fd_sc_hd datapaths (`make compare`) and the exhaustive 8-bit adder proof (`make proof`) are planned to run outside CI. Neither is built yet.
 
-`make chain` runs the project's own check of the chain rule on every drawn cell (`make test` runs it too).
+`make chain` runs the project's own check of the chain rule and of the pin sites (every signal pin keeps an mcon site on a met1 track outside the band) on every drawn cell. `make test` runs both on the committed cells, where the pins listed in `signoff/pending` are known misses.
