@@ -107,7 +107,7 @@ Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns).
    * - leakage
      - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
    * - max_capacitance
-     - the greatest load, chosen so that no transition of the typical tables exceeds the kit's ``default_max_transition`` of 1.5 ns: 41 fF on CO_N of sip_maj3i_1, 82 fF on CO_N of sip_maj3i_2, 24 fF on S_N of sip_sumi_1, 28 fF on GRANT and 68 fF on KILL_OUT_N of sip_prio_1, 130 fF on S and 53 fF on CO_N of sip_inc_1, 24 fF on S and 27 fF on CO of sip_incb_1
+     - the greatest load, chosen so that no transition of the tables at either corner exceeds the kit's ``default_max_transition`` of 1.5 ns, with the slowest corner (ss_100C_1v60) setting it: 25 fF on CO_N of sip_maj3i_1, 51 fF on CO_N of sip_maj3i_2, 13 fF on S_N of sip_sumi_1, 16 fF on GRANT and 45 fF on KILL_OUT_N of sip_prio_1, 98 fF on S and 32 fF on CO_N of sip_inc_1, 13 fF on S and 16 fF on CO of sip_incb_1. A test fails a committed Liberty of either corner whose transition at max_capacitance passes 1.5 ns
    * - Verilog delay
      - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
 

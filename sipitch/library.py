@@ -167,7 +167,7 @@ CELLS = {
             chain=("CI", "CO_N"),
             kit_equivalent=("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__inv_1"),
             notes="mirror carry, CI on the devices nearest the output",
-            max_capacitance={"CO_N": 0.041},
+            max_capacitance={"CO_N": 0.025},
         ),
         Cell(
             "sip_maj3i_2",
@@ -176,7 +176,7 @@ CELLS = {
             chain=("CI", "CO_N"),
             kit_equivalent=("sky130_fd_sc_hd__maj3_2", "sky130_fd_sc_hd__inv_2"),
             notes="as sip_maj3i_1, twice the drive",
-            max_capacitance={"CO_N": 0.082},
+            max_capacitance={"CO_N": 0.051},
         ),
         Cell(
             "sip_sumi_1",
@@ -185,7 +185,7 @@ CELLS = {
             chain=("CI", "CO_N"),
             kit_equivalent=("sky130_fd_sc_hd__fa_1",),
             notes="mirror sum from the inverted carry",
-            max_capacitance={"S_N": 0.024},
+            max_capacitance={"S_N": 0.013},
         ),
         Cell(
             "sip_inc_1",
@@ -193,7 +193,7 @@ CELLS = {
             {"S": "(A^CI)", "CO_N": "!(A&CI)"},
             chain=("CI", "CO_N"),
             kit_equivalent=("sky130_fd_sc_hd__ha_1",),
-            max_capacitance={"S": 0.13, "CO_N": 0.053},
+            max_capacitance={"S": 0.098, "CO_N": 0.032},
         ),
         Cell(
             "sip_incb_1",
@@ -201,7 +201,7 @@ CELLS = {
             {"S": "(A^!CI_N)", "CO": "(A&!CI_N)"},
             chain=("CI_N", "CO"),
             kit_equivalent=("sky130_fd_sc_hd__ha_1",),
-            max_capacitance={"S": 0.024, "CO": 0.027},
+            max_capacitance={"S": 0.013, "CO": 0.016},
         ),
         Cell(
             "sip_prio_1",
@@ -209,7 +209,7 @@ CELLS = {
             {"GRANT": "(REQ&!KILL_IN)", "KILL_OUT_N": "!(REQ|KILL_IN)"},
             chain=("KILL_IN", "KILL_OUT_N"),
             kit_equivalent=("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2b_1"),
-            max_capacitance={"GRANT": 0.028, "KILL_OUT_N": 0.068},
+            max_capacitance={"GRANT": 0.016, "KILL_OUT_N": 0.045},
         ),
         Cell(
             "sip_priob_1",

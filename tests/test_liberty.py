@@ -58,8 +58,9 @@ def test_leakage_states_carry_their_conditions():
     assert found == {"!REQ&!KILL_IN": 0.01, "!REQ&KILL_IN": 0.02, "REQ&!KILL_IN": 0.03, "REQ&KILL_IN": 0.04}
 
 
-def test_committed_typical_liberty_keeps_the_transition_limit():
-    lib = liberty.read(ROOT / "lib" / "sipitch__tt_025C_1v80.lib")
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_liberty_keeps_the_transition_limit(corner):
+    lib = liberty.read(ROOT / "lib" / f"sipitch__{corner}.lib")
     assert liberty.transition_problems(lib) == []
 
 
@@ -70,7 +71,8 @@ def test_transition_just_past_the_limit_is_found():
 
 
 def test_max_capacitance_off_the_last_load_is_found():
-    text = written().replace(f"max_capacitance : {liberty.number(0.028)}", "max_capacitance : 0.0300000000")
+    given = liberty.number(PRIO.max_capacitance["GRANT"])
+    text = written().replace(f"max_capacitance : {given}", "max_capacitance : 0.0300000000")
     problems = liberty.transition_problems(liberty.parse(text))
     assert any("is not the last load" in problem for problem in problems)
 

@@ -12,10 +12,10 @@ module sip_inc_1 (A, CI, S, CO_N);
     assign CO_N = ~(A & CI);
 
     specify
-        (A => S) = (0.3016, 0.3336);
-        (CI => S) = (0.3149, 0.3487);
-        (A -=> CO_N) = (0.2094, 0.1194);
-        (CI -=> CO_N) = (0.2271, 0.1202);
+        (A => S) = (0.2934, 0.3275);
+        (CI => S) = (0.3068, 0.3426);
+        (A -=> CO_N) = (0.1887, 0.1094);
+        (CI -=> CO_N) = (0.2065, 0.1101);
     endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,10 @@ module sip_incb_1 (A, CI_N, S, CO);
     assign CO = (A & ~CI_N);
 
     specify
-        (A => S) = (0.3588, 0.2031);
-        (CI_N => S) = (0.3180, 0.2325);
-        (A +=> CO) = (0.3081, 0.3316);
-        (CI_N -=> CO) = (0.4285, 0.0735);
+        (A => S) = (0.3241, 0.1943);
+        (CI_N => S) = (0.2848, 0.2241);
+        (A +=> CO) = (0.2760, 0.3228);
+        (CI_N -=> CO) = (0.3965, 0.0672);
     endspecify
 endmodule
 `endcelldefine

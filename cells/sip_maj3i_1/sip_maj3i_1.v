@@ -11,9 +11,9 @@ module sip_maj3i_1 (A, B, CI, CO_N);
     assign CO_N = ~(((A & B) | (A & CI)) | (B & CI));
 
     specify
-        (A -=> CO_N) = (0.2722, 0.1320);
-        (B -=> CO_N) = (0.2849, 0.1282);
-        (CI -=> CO_N) = (0.1769, 0.1093);
+        (A -=> CO_N) = (0.2471, 0.1228);
+        (B -=> CO_N) = (0.2604, 0.1190);
+        (CI -=> CO_N) = (0.1614, 0.1019);
     endspecify
 endmodule
 `endcelldefine

@@ -11,9 +11,9 @@ module sip_maj3i_2 (A, B, CI, CO_N);
     assign CO_N = ~(((A & B) | (A & CI)) | (B & CI));
 
     specify
-        (A -=> CO_N) = (0.2527, 0.1198);
-        (B -=> CO_N) = (0.2525, 0.1214);
-        (CI -=> CO_N) = (0.1522, 0.0970);
+        (A -=> CO_N) = (0.2357, 0.1135);
+        (B -=> CO_N) = (0.2355, 0.1150);
+        (CI -=> CO_N) = (0.1417, 0.0914);
     endspecify
 endmodule
 `endcelldefine

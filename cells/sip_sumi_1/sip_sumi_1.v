@@ -12,10 +12,10 @@ module sip_sumi_1 (A, B, CI, CO_N, S_N);
     assign S_N = ~((((A | B) | CI) & CO_N) | ((A & B) & CI));
 
     specify
-        (A -=> S_N) = (0.3638, 0.1171);
-        (B -=> S_N) = (0.3547, 0.1159);
-        (CI -=> S_N) = (0.3379, 0.1229);
-        (CO_N -=> S_N) = (0.2851, 0.1043);
+        (A -=> S_N) = (0.3333, 0.1080);
+        (B -=> S_N) = (0.3238, 0.1067);
+        (CI -=> S_N) = (0.3064, 0.1138);
+        (CO_N -=> S_N) = (0.2552, 0.0971);
     endspecify
 endmodule
 `endcelldefine
