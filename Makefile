@@ -65,7 +65,8 @@ verilog: $(VERILOG)
 
 # the committed liberty beside the kit's nearest equivalents
 datasheet: | $(VENV)/installed
-	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_maj3i_2 sip_prio_1 sip_inc_1 sip_incb_1 > build/datasheet.txt \
+	$(VENV)/bin/sipitch datasheet sip_maj3i_1 sip_maj3i_2 sip_prio_1 sip_priob_1 sip_inc_1 sip_incb_1 sip_cbuf_2 sip_cbuf_4 \
+		> build/datasheet.txt \
 		|| { cat build/datasheet.txt; exit 1; }
 	$(VENV)/bin/sipitch datasheet --adder-bit >> build/datasheet.txt || { cat build/datasheet.txt; exit 1; }
 	@cat build/datasheet.txt

@@ -1,6 +1,6 @@
-// chains of the drawn row cells, alternating as the chain rule gives them.
-// the kit's inv_1 stands in for the adder's input and output inverters and
-// for sip_priob_1 between arbiter rows until the library has its own cells.
+// chains of the drawn row cells, alternating as the chain rule gives them, each
+// driven to its port through sip_cbuf_2 and sip_cbuf_4. the kit's inv_1 stands in
+// for the adder's input and output inverters until the library has its own.
 module sip_block (
     input  [5:0] add_a,
     input  [5:0] add_b,
@@ -11,9 +11,9 @@ module sip_block (
     input        inc_ci,
     output [7:0] inc_s,
     output       inc_co,
-    input  [3:0] arb_req,
+    input  [7:0] arb_req,
     input        arb_kill_in,
-    output [3:0] arb_grant,
+    output [7:0] arb_grant,
     output       arb_kill_out
 );
 
@@ -47,7 +47,10 @@ module sip_block (
         end
     endgenerate
 
-    assign add_co = carry[6];
+    wire add_carry_n;
+
+    sip_cbuf_2 add_out_2 (.A(carry[6]), .Y(add_carry_n));
+    sip_cbuf_4 add_out_4 (.A(add_carry_n), .Y(add_co));
 
     // incrementer: sip_inc_1 in even rows, sip_incb_1 in odd rows
     wire [8:0] inc_carry;
@@ -61,21 +64,28 @@ module sip_block (
         end
     endgenerate
 
-    assign inc_co = inc_carry[8];
+    wire inc_carry_n;
 
-    // arbiter: each row's complemented kill is inverted back for the next
-    wire [4:0] kill;
-    wire [3:0] kill_n;
+    sip_cbuf_2 inc_out_2 (.A(inc_carry[8]), .Y(inc_carry_n));
+    sip_cbuf_4 inc_out_4 (.A(inc_carry_n), .Y(inc_co));
+
+    // arbiter: sip_prio_1 in even rows, sip_priob_1 in odd rows
+    wire [8:0] kill;
 
     assign kill[0] = arb_kill_in;
 
     generate
-        for (i = 0; i < 4; i = i + 1) begin : arb
-            sip_prio_1 row (.REQ(arb_req[i]), .KILL_IN(kill[i]), .GRANT(arb_grant[i]), .KILL_OUT_N(kill_n[i]));
-            sky130_fd_sc_hd__inv_1 turn (.A(kill_n[i]), .Y(kill[i + 1]));
+        for (i = 0; i < 8; i = i + 2) begin : arb
+            sip_prio_1 even (.REQ(arb_req[i]), .KILL_IN(kill[i]), .GRANT(arb_grant[i]), .KILL_OUT_N(kill[i + 1]));
+            sip_priob_1 odd (
+                .REQ(arb_req[i + 1]), .KILL_IN_N(kill[i + 1]), .GRANT(arb_grant[i + 1]), .KILL_OUT(kill[i + 2])
+            );
         end
     endgenerate
 
-    assign arb_kill_out = kill[4];
+    wire arb_kill_n;
+
+    sip_cbuf_2 arb_out_2 (.A(kill[8]), .Y(arb_kill_n));
+    sip_cbuf_4 arb_out_4 (.A(arb_kill_n), .Y(arb_kill_out));
 
 endmodule

@@ -82,6 +82,14 @@ EQUIVALENTS = {
             ),
         ),
     ),
+    "sip_priob_1": (
+        Equivalent("GRANT", {"REQ": "A", "KILL_IN_N": "B"}, (Stage("sky130_fd_sc_hd__and2_1", "X", "A&B"),)),
+        Equivalent(
+            "KILL_OUT", {"REQ": "A_N", "KILL_IN_N": "B"}, (Stage("sky130_fd_sc_hd__nand2b_1", "Y", "!(!A_N & B)"),)
+        ),
+    ),
+    "sip_cbuf_2": (Equivalent("Y", {"A": "A"}, (Stage("sky130_fd_sc_hd__inv_2", "Y", "!A"),)),),
+    "sip_cbuf_4": (Equivalent("Y", {"A": "A"}, (Stage("sky130_fd_sc_hd__inv_4", "Y", "!A"),)),),
     "sip_prio_1": (
         Equivalent("GRANT", {"REQ": "B_N", "KILL_IN": "A"}, (Stage("sky130_fd_sc_hd__nor2b_1", "Y", "!(A | !B_N)"),)),
         Equivalent("KILL_OUT_N", {"REQ": "A", "KILL_IN": "B"}, (Stage("sky130_fd_sc_hd__nor2_1", "Y", "!(A | B)"),)),

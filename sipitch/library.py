@@ -209,14 +209,15 @@ CELLS = {
             {"GRANT": "(REQ&!KILL_IN)", "KILL_OUT_N": "!(REQ|KILL_IN)"},
             chain=("KILL_IN", "KILL_OUT_N"),
             kit_equivalent=("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2b_1"),
-            max_capacitance={"GRANT": 0.016, "KILL_OUT_N": 0.045},
+            max_capacitance={"GRANT": 0.045, "KILL_OUT_N": 0.045},
         ),
         Cell(
             "sip_priob_1",
             ("REQ", "KILL_IN_N"),
             {"GRANT": "(REQ&KILL_IN_N)", "KILL_OUT": "(REQ|!KILL_IN_N)"},
             chain=("KILL_IN_N", "KILL_OUT"),
-            kit_equivalent=("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2b_1"),
+            kit_equivalent=("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2b_1"),
+            max_capacitance={"GRANT": 0.09, "KILL_OUT": 0.09},
         ),
         Cell(
             "sip_cbuf_2",
@@ -225,6 +226,7 @@ CELLS = {
             chain=("A", "Y"),
             kit_equivalent=("sky130_fd_sc_hd__inv_2",),
             notes="inverting carry repeater",
+            max_capacitance={"Y": 0.2},
         ),
         Cell(
             "sip_cbuf_4",
@@ -233,6 +235,7 @@ CELLS = {
             chain=("A", "Y"),
             kit_equivalent=("sky130_fd_sc_hd__inv_4",),
             notes="as sip_cbuf_2, twice the drive",
+            max_capacitance={"Y": 0.4},
         ),
     )
 }

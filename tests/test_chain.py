@@ -163,7 +163,7 @@ def test_missing_pin_fails_its_site():
 
 
 # cells whose pins keep no site outside the band, until their redraw; each must still fail
-SITE_MISSES = {("sip_inc_1", "A"), ("sip_incb_1", "A"), ("sip_prio_1", "REQ")}
+SITE_MISSES = {("sip_inc_1", "A"), ("sip_incb_1", "A")}
 
 
 def drawn():

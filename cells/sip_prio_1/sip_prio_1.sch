@@ -4,32 +4,32 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VPWR}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=REQ}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=req_n}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.65 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=req_n}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=REQ}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VGND}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -160 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -160 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -190 0 1 {name=l9 lab=VPWR}
 C {lab_pin.sym} 280 -160 0 0 {name=l10 lab=req_n}
 C {lab_pin.sym} 320 -130 0 1 {name=l11 lab=pu_grant}
 C {lab_pin.sym} 320 -160 0 1 {name=l12 lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -40 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -40 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -70 0 1 {name=l13 lab=pu_grant}
 C {lab_pin.sym} 280 -40 0 0 {name=l14 lab=KILL_IN}
 C {lab_pin.sym} 320 -10 0 1 {name=l15 lab=GRANT}
 C {lab_pin.sym} 320 -40 0 1 {name=l16 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M5 L=0.15 W=0.65 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l17 lab=GRANT}
 C {lab_pin.sym} 280 100 0 0 {name=l18 lab=KILL_IN}
 C {lab_pin.sym} 320 130 0 1 {name=l19 lab=VGND}
 C {lab_pin.sym} 320 100 0 1 {name=l20 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 450 100 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 100 0 0 {name=M6 L=0.15 W=0.65 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 70 0 1 {name=l21 lab=GRANT}
 C {lab_pin.sym} 430 100 0 0 {name=l22 lab=req_n}
 C {lab_pin.sym} 470 130 0 1 {name=l23 lab=VGND}

@@ -12,10 +12,10 @@ module sip_prio_1 (REQ, KILL_IN, GRANT, KILL_OUT_N);
     assign KILL_OUT_N = ~(REQ | KILL_IN);
 
     specify
-        (REQ +=> GRANT) = (0.2309, 0.1275);
-        (KILL_IN -=> GRANT) = (0.2108, 0.0630);
-        (REQ -=> KILL_OUT_N) = (0.1705, 0.0700);
-        (KILL_IN -=> KILL_OUT_N) = (0.1603, 0.0650);
+        (REQ +=> GRANT) = (0.2004, 0.1925);
+        (KILL_IN -=> GRANT) = (0.1592, 0.0646);
+        (REQ -=> KILL_OUT_N) = (0.1745, 0.0711);
+        (KILL_IN -=> KILL_OUT_N) = (0.1596, 0.0647);
     endspecify
 endmodule
 `endcelldefine
