@@ -6,7 +6,7 @@ The routed block shows that the library's row cells can be placed and routed by 
 Design
 ------
 
-The top, ``block/sip_block.v``, is written by hand until the tiler exists. It holds three chains of the drawn row cells, with every row in the polarity that the chain rule gives it. The placer is free to put each instance anywhere and in either orientation.
+The top, ``block/sip_block.v``, is written by hand until the tiler exists. It holds three chains of the drawn row cells, with every row in the polarity that the chain rule gives it, and drives each chain's output to its port through sip_cbuf_2 and then sip_cbuf_4, as the plan's block will. The placer is free to put each instance anywhere and in either orientation.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +24,9 @@ The top, ``block/sip_block.v``, is written by hand until the tiler exists. It ho
      - sip_inc_1 in the even rows and sip_incb_1 in the odd rows.
      - ``inc_a[7:0]``, ``inc_ci``, ``inc_s[7:0]``, ``inc_co``
    * - arbiter
-     - 4
-     - sip_prio_1 in every row, each followed by an inv_1 that turns KILL_OUT_N back into the next row's KILL_IN. The inverter stands in for sip_priob_1, which is not drawn yet.
-     - ``arb_req[3:0]``, ``arb_kill_in``, ``arb_grant[3:0]``, ``arb_kill_out``
+     - 8
+     - sip_prio_1 in the even rows and sip_priob_1 in the odd rows.
+     - ``arb_req[7:0]``, ``arb_kill_in``, ``arb_grant[7:0]``, ``arb_kill_out``
 
 The block is combinational. ``block/constraint.sdc`` bounds every path from an input port to an output port with a virtual clock of 10 ns, input and output delays of 2 ns, a driving cell of sky130_fd_sc_hd__buf_1 on the inputs and 5 fF on the outputs.
 
@@ -44,7 +44,7 @@ Flow settings
      - The platform's met4 and met5 power grid stops with PDN-0185 in a core under about 28.8 um wide and 11 rows high. The core of 35 um gives 12 rows.
    * - ``PLACE_DENSITY``
      - 0.35
-     - The cells fill under a third of the core.
+     - The cells fill about a third of the core.
    * - ``DONT_BUFFER_PORTS``
      - 1
      - The ports reach the chain cells directly. A first run without it on 2026-12-20, outside CI, put 38 port buffers (380 um2) into the block, more than the cells themselves.
@@ -55,7 +55,7 @@ Flow settings
 Results
 -------
 
-The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of b0650f2, which made the carry chain an adder with sip_sumi_1, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
+The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of 707e691, which added sip_priob_1 and the repeaters, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
 
 .. list-table::
    :header-rows: 1
@@ -63,28 +63,28 @@ The figures below are from the ``make block`` stage of ``.ci/run`` on a clean cl
    * - Figure
      - Value
    * - instances, without fill
-     - 51: 24 row cells of the library (five sip_maj3i_1, one sip_maj3i_2, six sip_sumi_1 and four of each other cell), 13 inv_1 and 14 taps
+     - 57: 34 row cells of the library (five sip_maj3i_1, one sip_maj3i_2, six sip_sumi_1, three each of sip_cbuf_2 and sip_cbuf_4 and four of each other cell), 9 inv_1 and 14 taps
    * - fill instances
-     - 121
+     - 115
    * - orientation of the library's cells
-     - 14 in R0 and 10 in MX
+     - 18 in R0 and 16 in MX
    * - cell area
-     - 332.8 um2 (266.5 um2 of the library's cells, 48.8 um2 of inv_1, 17.5 um2 of taps)
+     - 387.9 um2 (336.6 um2 of the library's cells, 33.8 um2 of inv_1, 17.5 um2 of taps)
    * - core area
      - 1126.1 um2
    * - utilisation
-     - 29.6%
+     - 34.4%
    * - wire length
-     - 702 um (met1 226 um, met2 338 um, met3 138 um), 258 vias
+     - 839 um (met1 236 um, met2 467 um, met3 136 um), 291 vias
    * - detailed routing violations
      - 0
    * - worst setup slack
-     - 3.52 ns, from ``inc_ci`` to ``inc_co`` through the eight incrementer rows (2.48 ns after the 2 ns input delay)
+     - 3.46 ns, from ``inc_a[0]`` to ``inc_co`` through the eight incrementer rows and the two repeaters (2.54 ns after the 2 ns input delay)
    * - worst hold slack
      - 4.11 ns
    * - sign-off ``routed``
-     - 9 of 9 items. Each drawn row cell is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 318 devices.
+     - 12 of 12 items. Each of the nine drawn row cells is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 370 devices.
 
-Earlier runs of the same stage: with the four central cells alone (ad4084d) the block had 38 instances, 227.7 um2 of cells, 517 um of wire and a worst setup slack of 3.56 ns, and with a carry chain of sip_maj3i_1 and sip_maj3i_2 but no sum cells (0106053) 42 instances, 254.0 um2, 583 um and 3.52 ns, on the same path.
+Earlier runs of the same stage: with the four central cells alone (ad4084d) the block had 38 instances, 227.7 um2 of cells, 517 um of wire and a worst setup slack of 3.56 ns; with a carry chain of sip_maj3i_1 and sip_maj3i_2 (0106053) 42 instances, 254.0 um2, 583 um and 3.52 ns; and with the adder bits (b0650f2) 51 instances, 332.8 um2, 702 um and 3.52 ns, each worst path from ``inc_ci`` to ``inc_co``.
 
 The slack comes from OpenSTA in the flow, at the typical corner only, with the parasitics that the flow estimates. The sign-off does not judge the block's timing, antennas or density.

@@ -5,19 +5,19 @@ Every cell is a row cell on the unithd site (0.46 um wide, 2.72 um high) that ab
 
 Port order follows the kit: inputs, outputs, then VPWR, VGND, VPB and VNB. The schematic (``cells/NAME/NAME.sch``), the port numbers of the layout (``cells/NAME/NAME.mag``) and the committed LEF (``lef/NAME.lef``) use the same order.
 
-Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout, and also that every signal pin has an mcon site on one of the met1 tracks outside the band (y = 0.51, 0.85, 1.87 or 2.21 um), so that no pin can be reached only through the band. A of sip_inc_1 and of sip_incb_1 and REQ of sip_prio_1 have no such site yet, and each stands in ``signoff/pending``. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_prio_1 and on 2026-12-20 for the others.
+Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout, and also that every signal pin has an mcon site on one of the met1 tracks outside the band (y = 0.51, 0.85, 1.87 or 2.21 um), so that no pin can be reached only through the band. A of sip_inc_1 and of sip_incb_1 have no such site yet, and each stands in ``signoff/pending``. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_prio_1 and on 2026-12-20 for the others.
 
 Areas and checks below are from the sign-off run named in each section, and device sizes are from the schematic netlist that LVS matched to the layout.
 
 Sizing
 ------
 
-sip_maj3i_1, sip_maj3i_2 and sip_sumi_1 are sized by logical effort from the calibration's Cg, Rn and Rp for their loads, as their sections describe. The other cells were sized before the calibration existed, from the row template and the li1 routing. Each of their devices is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. The pFET to nFET ratio is about 1.5, as in sky130_fd_sc_hd__inv_1 (1.0/0.65 um), except in the NAND2 and OAI21 of sip_inc_1 and in all of sip_incb_1, whose pFETs are 0.42 um like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. Their sizing by logical effort for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
+sip_maj3i_1, sip_maj3i_2, sip_sumi_1, sip_prio_1, sip_priob_1, sip_cbuf_2 and sip_cbuf_4 are sized by logical effort from the calibration's Cg, Rn and Rp for their loads, as their sections describe. sip_inc_1 and sip_incb_1 were sized before the calibration existed, from the row template and the li1 routing. Each of their devices is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. Their output inverter has the pFET to nFET ratio of sky130_fd_sc_hd__inv_1 (1.0/0.65 um), while the NAND2 and OAI21 of sip_inc_1 and all of sip_incb_1 have 0.42 um pFETs like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. Their sizing by logical effort for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
 
 Area
 ----
 
-The areas below are the figure ``sip_prio_1.area_um2`` of ``signoff run signoff/sipitch.toml`` (signoff 1.6c) run by ``make`` on 2026-12-19, ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), and ``sip_sumi_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of b0650f2 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
+The areas below are the figures ``sip_prio_1.area_um2``, ``sip_priob_1.area_um2``, ``sip_cbuf_2.area_um2`` and ``sip_cbuf_4.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 707e691 (2026-12-20), ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), and ``sip_sumi_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of b0650f2 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +57,27 @@ The areas below are the figure ``sip_prio_1.area_um2`` of ``signoff run signoff/
      - sky130_fd_sc_hd__nor2_1 (1.38 um) with nor2b_1 (2.30 um)
      - 10.01
      - 0.88
+   * - sip_priob_1
+     - 8
+     - 3.68
+     - 10.01
+     - sky130_fd_sc_hd__and2_1 (2.30 um) with nand2b_1 (2.30 um)
+     - 12.51
+     - 0.80
+   * - sip_cbuf_2
+     - 3
+     - 1.38
+     - 3.75
+     - sky130_fd_sc_hd__inv_2 (1.38 um)
+     - 3.75
+     - 1.00
+   * - sip_cbuf_4
+     - 5
+     - 2.30
+     - 6.26
+     - sky130_fd_sc_hd__inv_4 (2.30 um)
+     - 6.26
+     - 1.00
    * - sip_inc_1
      - 10
      - 4.60
@@ -234,7 +255,7 @@ sip_maj3i_1 is faster than maj3_1 with inv_1 at 5 fF (0.43 to 0.72 times the del
      - 2.959
 
 
-The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, and its transitions 0.83 to 1.25 times. GRANT rises 1.8 times slower than nor2b_1, because its pull-up is a two-high stack of 0.42 um pFETs. A REQ edge switches both outputs here, so its 28.6 fJ at tt compares with the 19.0 fJ of nor2b_1 and nor2_1 together, not with either alone.
+The tables of sip_prio_1, sip_priob_1, sip_cbuf_2 and sip_cbuf_4 below are the output of ``sipitch datasheet`` on the Liberty of 707e691 (2026-12-20), which resized sip_prio_1 and added the other three. The delays of KILL_OUT_N of sip_prio_1 are 0.85 to 1.18 times those of nor2_1, and its transitions 0.83 to 1.25 times. GRANT rises in 1.02 to 1.20 times the time of nor2b_1's Y at tt and 0.89 to 1.06 times at ss, and falls in 0.81 to 1.14 times. A REQ edge switches both outputs here, so its 35 fJ at tt compares with the 19.0 fJ of nor2b_1 and nor2_1 together, not with either alone.
 
 .. list-table::
    :header-rows: 1
@@ -245,84 +266,84 @@ The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, a
      - ss sipitch
      - ss kit
    * - REQ to GRANT cell_rise (ps)
-     - 312.1
+     - 204.3
      - 170.8
-     - 517.5
+     - 303.1
      - 286.2
    * - REQ to GRANT cell_fall (ps)
-     - 139.7
+     - 193.6
      - 170.4
-     - 192.7
+     - 287.3
      - 304.6
    * - REQ to GRANT rise_transition (ps)
-     - 310.3
+     - 145.3
      - 123.5
-     - 510.1
+     - 209.9
      - 207.0
    * - REQ to GRANT fall_transition (ps)
-     - 47.7
+     - 47.2
      - 42.7
-     - 78.0
+     - 73.2
      - 83.1
    * - REQ to GRANT rise plus fall energy (fJ)
-     - 28.63
+     - 35.18
      - 8.83
-     - 23.50
+     - 28.86
      - 7.83
    * - KILL_IN to GRANT cell_rise (ps)
-     - 291.9
+     - 163.2
      - 160.1
-     - 467.0
+     - 220.2
      - 246.4
    * - KILL_IN to GRANT cell_fall (ps)
-     - 78.7
+     - 65.8
      - 71.2
-     - 113.1
+     - 91.2
      - 112.8
    * - KILL_IN to GRANT rise_transition (ps)
-     - 310.3
+     - 145.0
      - 124.0
-     - 510.1
+     - 209.7
      - 207.5
    * - KILL_IN to GRANT fall_transition (ps)
-     - 55.9
+     - 46.0
      - 48.3
-     - 75.1
+     - 54.1
      - 68.1
    * - KILL_IN to GRANT rise plus fall energy (fJ)
-     - 5.19
+     - 7.83
      - 10.43
-     - 4.49
+     - 6.74
      - 8.96
    * - REQ to KILL_OUT_N cell_rise (ps)
-     - 174.4
+     - 178.4
      - 152.2
-     - 239.4
+     - 245.1
      - 232.7
    * - REQ to KILL_OUT_N cell_fall (ps)
-     - 70.8
+     - 72.1
      - 72.8
-     - 96.4
+     - 98.1
      - 115.9
    * - REQ to KILL_OUT_N rise_transition (ps)
-     - 144.5
+     - 144.7
      - 116.1
-     - 208.2
+     - 208.4
      - 194.6
    * - REQ to KILL_OUT_N fall_transition (ps)
      - 47.7
      - 47.6
-     - 57.3
+     - 57.0
      - 68.8
    * - REQ to KILL_OUT_N rise plus fall energy (fJ)
-     - 28.65
+     - 35.10
      - 10.15
-     - 23.56
+     - 28.79
      - 8.73
    * - KILL_IN to KILL_OUT_N cell_rise (ps)
-     - 164.3
+     - 163.5
      - 138.1
-     - 222.1
+     - 220.8
      - 207.7
    * - KILL_IN to KILL_OUT_N cell_fall (ps)
      - 65.8
@@ -330,24 +351,24 @@ The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, a
      - 91.3
      - 106.1
    * - KILL_IN to KILL_OUT_N rise_transition (ps)
-     - 145.8
+     - 145.0
      - 118.0
-     - 209.6
+     - 209.0
      - 194.9
    * - KILL_IN to KILL_OUT_N fall_transition (ps)
-     - 45.7
+     - 46.1
      - 45.6
-     - 54.2
+     - 54.3
      - 62.4
    * - KILL_IN to KILL_OUT_N rise plus fall energy (fJ)
-     - 7.43
+     - 7.99
      - 5.71
-     - 6.36
+     - 6.88
      - 5.22
    * - leakage (pW)
-     - 5.05
+     - 5.04
      - 4.15
-     - 13.16
+     - 13.20
      - 5946.95
    * - area (um2)
      - 8.758
@@ -355,15 +376,246 @@ The delays of KILL_OUT_N of sip_prio_1 are 0.83 to 1.19 times those of nor2_1, a
      - 8.758
      - 10.010
    * - REQ capacitance (fF)
-     - 4.558
+     - 3.908
      - 3.863
-     - 4.459
+     - 3.813
      - 3.799
    * - KILL_IN capacitance (fF)
-     - 3.544
+     - 4.105
      - 4.720
-     - 3.475
+     - 4.033
      - 4.726
+
+sip_priob_1 is set beside and2_1 for GRANT and nand2b_1 for KILL_OUT. Its delays are 0.75 to 1.15 times the kit's, 0.75 to 0.99 times on the kill chain (KILL_IN_N to KILL_OUT). REQ switches req_n, grant_n and both outputs, so its energy compares with the sum of the two kit cells' rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - REQ to GRANT cell_rise (ps)
+     - 155.9
+     - 151.9
+     - 244.5
+     - 263.8
+   * - REQ to GRANT cell_fall (ps)
+     - 203.1
+     - 177.1
+     - 302.4
+     - 320.5
+   * - REQ to GRANT rise_transition (ps)
+     - 72.9
+     - 67.5
+     - 104.7
+     - 112.6
+   * - REQ to GRANT fall_transition (ps)
+     - 46.2
+     - 44.2
+     - 71.7
+     - 86.4
+   * - REQ to GRANT rise plus fall energy (fJ)
+     - 43.68
+     - 18.16
+     - 35.48
+     - 15.56
+   * - KILL_IN_N to GRANT cell_rise (ps)
+     - 159.6
+     - 152.3
+     - 242.9
+     - 272.8
+   * - KILL_IN_N to GRANT cell_fall (ps)
+     - 189.9
+     - 196.4
+     - 282.9
+     - 360.2
+   * - KILL_IN_N to GRANT rise_transition (ps)
+     - 72.7
+     - 67.4
+     - 104.4
+     - 112.5
+   * - KILL_IN_N to GRANT fall_transition (ps)
+     - 44.9
+     - 45.5
+     - 70.0
+     - 89.0
+   * - KILL_IN_N to GRANT rise plus fall energy (fJ)
+     - 20.07
+     - 20.31
+     - 16.50
+     - 17.16
+   * - REQ to KILL_OUT cell_rise (ps)
+     - 142.5
+     - 132.6
+     - 206.5
+     - 213.7
+   * - REQ to KILL_OUT cell_fall (ps)
+     - 203.9
+     - 184.2
+     - 306.9
+     - 344.5
+   * - REQ to KILL_OUT rise_transition (ps)
+     - 78.3
+     - 68.5
+     - 108.2
+     - 108.8
+   * - REQ to KILL_OUT fall_transition (ps)
+     - 55.1
+     - 57.1
+     - 91.4
+     - 125.0
+   * - REQ to KILL_OUT rise plus fall energy (fJ)
+     - 43.58
+     - 8.26
+     - 35.36
+     - 7.33
+   * - KILL_IN_N to KILL_OUT cell_rise (ps)
+     - 112.0
+     - 114.6
+     - 139.4
+     - 153.8
+   * - KILL_IN_N to KILL_OUT cell_fall (ps)
+     - 82.0
+     - 82.5
+     - 117.1
+     - 157.2
+   * - KILL_IN_N to KILL_OUT rise_transition (ps)
+     - 75.2
+     - 76.1
+     - 98.0
+     - 114.5
+   * - KILL_IN_N to KILL_OUT fall_transition (ps)
+     - 61.1
+     - 56.7
+     - 85.8
+     - 116.0
+   * - KILL_IN_N to KILL_OUT rise plus fall energy (fJ)
+     - 6.98
+     - 9.33
+     - 6.08
+     - 7.88
+   * - leakage (pW)
+     - 7.65
+     - 4.92
+     - 13.96
+     - 8017.87
+   * - area (um2)
+     - 10.010
+     - 12.512
+     - 10.010
+     - 12.512
+   * - REQ capacitance (fF)
+     - 3.052
+     - 2.857
+     - 2.959
+     - 2.721
+   * - KILL_IN_N capacitance (fF)
+     - 3.645
+     - 3.895
+     - 3.579
+     - 3.828
+
+sip_cbuf_2 and sip_cbuf_4 are set beside inv_2 and inv_4, whose devices they have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - A to Y cell_rise (ps)
+     - 85.3
+     - 77.5
+     - 105.2
+     - 99.7
+   * - A to Y cell_fall (ps)
+     - 44.8
+     - 45.8
+     - 66.8
+     - 80.7
+   * - A to Y rise_transition (ps)
+     - 50.9
+     - 47.3
+     - 58.4
+     - 59.6
+   * - A to Y fall_transition (ps)
+     - 34.2
+     - 33.6
+     - 39.4
+     - 40.1
+   * - A to Y rise plus fall energy (fJ)
+     - 8.07
+     - 7.47
+     - 6.83
+     - 6.49
+   * - leakage (pW)
+     - 2.92
+     - 4.25
+     - 6.79
+     - 4574.47
+   * - area (um2)
+     - 3.754
+     - 3.754
+     - 3.754
+     - 3.754
+   * - A capacitance (fF)
+     - 4.875
+     - 4.459
+     - 4.774
+     - 4.455
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sipitch
+     - tt kit
+     - ss sipitch
+     - ss kit
+   * - A to Y cell_rise (ps)
+     - 72.4
+     - 71.5
+     - 90.4
+     - 91.9
+   * - A to Y cell_fall (ps)
+     - 35.1
+     - 36.2
+     - 55.6
+     - 68.5
+   * - A to Y rise_transition (ps)
+     - 40.8
+     - 41.3
+     - 44.7
+     - 48.2
+   * - A to Y fall_transition (ps)
+     - 28.3
+     - 28.5
+     - 32.3
+     - 32.4
+   * - A to Y rise plus fall energy (fJ)
+     - 15.69
+     - 15.13
+     - 13.14
+     - 13.12
+   * - leakage (pW)
+     - 5.83
+     - 4.46
+     - 13.58
+     - 6100.42
+   * - area (um2)
+     - 6.256
+     - 6.256
+     - 6.256
+     - 6.256
+   * - A capacitance (fF)
+     - 9.451
+     - 9.004
+     - 9.250
+     - 8.973
 
 The tables of sip_inc_1 are the output of ``make datasheet`` on 2026-12-20, on the Liberty committed with the cell. S is set beside the SUM of ha_1 and the X of xor2_1, and CO_N beside the Y of nand2_1 and beside the COUT of ha_1. COUT is the true carry, so its fall stands beside the rise of CO_N and its rise beside the fall of CO_N, in the rows of CO_N. The kit states each input to an exclusive or as two timing groups, one of each sense, and each figure takes the slower of the two, as the characterisation here takes the slower side state of its one non-unate arc.
 
@@ -1463,7 +1715,7 @@ CI carries 1.44 fF of wiring, the most of any pin, because its li1 runs from x =
 sip_prio_1
 ----------
 
-One even row of the priority arbiter. GRANT = REQ & !KILL_IN and KILL_OUT_N = !(REQ | KILL_IN). The kill chain enters on KILL_IN and leaves complemented on KILL_OUT_N.
+One even row of the priority arbiter. GRANT = REQ & !KILL_IN and KILL_OUT_N = !(REQ | KILL_IN). The kill chain enters on KILL_IN and leaves complemented on KILL_OUT_N, for the next row's sip_priob_1.
 
 .. list-table::
    :header-rows: 1
@@ -1472,22 +1724,27 @@ One even row of the priority arbiter. GRANT = REQ & !KILL_IN and KILL_OUT_N = !(
      - Direction
      - Gate width (um)
      - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+     - Other mcon sites outside the band
    * - REQ
      - input
-     - 3.30
+     - 2.49
      -
+     - x 0.685 at y = 0.85 and 1.87 um
    * - KILL_IN
      - input
-     - 2.49
-     - 1.19 to 1.38, 1.38
+     - 3.30
+     - 1.87, 1.87
+     -
    * - GRANT
      - output
      -
      -
+     - x 2.515 at y = 0.51, 0.85, 1.87 and 2.21 um
    * - KILL_OUT_N
      - output
      -
-     - 1.72 to 2.08, 1.72
+     - 1.155 to 1.19, 1.155 to 1.19
+     - also at y = 0.51 and 2.21 um
 
 The circuit is an inverter on REQ (req_n), a NOR2 of KILL_IN and req_n that gives GRANT, and a NOR2 of REQ and KILL_IN that gives KILL_OUT_N. In both NOR2 pull-ups the KILL_IN pFET is the one next to the output, because the kill signal arrives last. Stacks are two high.
 
@@ -1501,32 +1758,32 @@ The circuit is an inverter on REQ (req_n), a NOR2 of KILL_IN and req_n that give
      - Drain, gate, source
    * - M1
      - pfet_01v8_hvt
-     - 1.00
+     - 0.42
      - 0.15
      - req_n, REQ, VPWR
    * - M2
      - nfet_01v8
-     - 0.65
+     - 0.42
      - 0.15
      - req_n, REQ, VGND
    * - M3
      - pfet_01v8_hvt
-     - 0.42
+     - 1.00
      - 0.15
      - pu_grant, req_n, VPWR
    * - M4
      - pfet_01v8_hvt
-     - 0.42
+     - 1.00
      - 0.15
      - GRANT, KILL_IN, pu_grant
    * - M5
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - GRANT, KILL_IN, VGND
    * - M6
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
      - GRANT, req_n, VGND
    * - M7
@@ -1550,7 +1807,378 @@ The circuit is an inverter on REQ (req_n), a NOR2 of KILL_IN and req_n that give
      - 0.15
      - KILL_OUT_N, KILL_IN, VGND
 
-The KILL_OUT_N stage drives the next row's KILL_IN and has the largest single-finger devices that the row template holds (0.65 um nFET, 1.0 um pFET, as in sky130_fd_sc_hd__nor2_1). The GRANT stage leaves the stack and uses 0.42 um devices. The req_n inverter is 0.65/1.0 um because it shares its source diffusions with M7 and M9, and a step in diffusion width there would need more width than the seven sites hold.
+
+Sizing
+~~~~~~
+
+KILL_OUT_N drives the next row's KILL_IN_N of sip_priob_1 (3.65 fF in its Liberty) and one row of track (0.5 fF), about 4.1 fF. Its NOR2 keeps the widest single-finger devices that the row holds (0.65 um nFETs, 1.0 um pFETs in series), as sky130_fd_sc_hd__nor2_1 does. GRANT leaves the stack, and the landed cell rose 1.8 times slower than nor2b_1's Y through a stack of 0.42 um pFETs, so its NOR2 now has the sizes of the KILL_OUT_N one. The req_n inverter drives only the two gates of req_n in GRANT's NOR2, and at 0.42 um it loads REQ with 0.84 um of gate instead of the landed 1.65 um. KILL_IN drives four gates (3.30 um), 0.87 times the capacitance of the pins of nor2_1 and nor2b_1 that it would drive in the kit's pair.
+
+``sipitch effort sip_prio_1 --load 4.1``, run on 2026-12-20 in the working tree with the cells of commit 707e691, gives at tt (τ = 18.6 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Output
+     - Cin (fF)
+     - g rise
+     - g fall
+   * - REQ
+     - GRANT
+     - 2.77
+     - 1.41
+     - 4.52
+   * - KILL_IN
+     - GRANT
+     - 3.67
+     - 5.04
+     - 1.20
+   * - REQ
+     - KILL_OUT_N
+     - 2.77
+     - 3.80
+     - 0.91
+   * - KILL_IN
+     - KILL_OUT_N
+     - 3.67
+     - 5.04
+     - 1.20
+
+Both outputs carry about 1.0 fF of their own (p = 1.36 rising and 0.32 falling). REQ reaches GRANT through the req_n inverter, so its logical efforts are those of the stage that REQ switches.
+
+The kill chain at the arbiter's load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 4.1 fF and an input slew of 0.122 ns, from the committed Liberty (``sipitch datasheet sip_prio_1 --load 0.0041`` on the Liberty of 707e691, 2026-12-20), the prediction, and nor2_1 from the kit's Liberty at the same slew and load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - KILL_IN to KILL_OUT_N
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - nor2_1 tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+     - nor2_1 ss (ps)
+   * - KILL_IN rising, KILL_OUT_N falling
+     - 60.9
+     - 31.2
+     - 61.0
+     - 85.6
+     - 48.7
+     - 100.0
+   * - KILL_IN falling, KILL_OUT_N rising
+     - 149.6
+     - 130.5
+     - 127.3
+     - 200.5
+     - 179.9
+     - 189.0
+
+The model has no input slew. Its largest gap is on the falling edge, where one 0.65 um nFET discharges 5.1 fF in 31 ps and the 0.122 ns input ramp is four times that.
+
+GRANT at 5 fF (``make datasheet``, below) rises in 1.20 times the time of nor2b_1's Y from REQ and 1.02 times from KILL_IN at tt, and 1.06 and 0.89 times at ss, against 1.8 times before the resizing. An edge of REQ switches req_n, GRANT and KILL_OUT_N, so its 35 fJ compares with the 19 fJ of nor2b_1 and nor2_1 together, and the event appears in both outputs' tables.
+
+Layout
+~~~~~~
+
+Seven sites (3.22 um), the width of the landed cell. The gate columns are REQ (the inverter), REQ and KILL_IN (the KILL_OUT_N NOR2), KILL_IN and req_n (the GRANT NOR2). The nFETs share one strip, [req_n] M2 [VGND] M9 [KILL_OUT_N] M10 [VGND] M5 [GRANT] M6 [VGND]. The pFETs take two strips, [req_n] M1 [VPWR] M7 [pu_kill] M8 [KILL_OUT_N] and [GRANT] M4 [pu_grant] M3 [VPWR]. Poly bridges join the two REQ columns and the two KILL_IN columns.
+
+One connection uses met1 in the band: req_n, from the inverter at the left end to the req_n gate in the far column (x 0.115 to 3.00 um, y 1.12 to 1.35 um). Between them the KILL_OUT_N and GRANT nets each join an nFET drain to a pFET drain, and the VGND and VPWR contacts close the routes under and over them, so li1 cannot pass, and poly cannot cross the gate columns. A route over the pFETs would sit on the chain sites at y = 1.87 um. req_n is an inner net, so Magic's ``lef write`` puts the strip into OBS.
+
+The aim of six sites was not met. Four nodes of the pull-up must end a diffusion strip (VPWR, req_n, GRANT and KILL_OUT_N), so it takes two strips: five gates of 0.15 um, four contacted ends of 0.26 um (licon.11, the 0.17 um contact and licon.5a), one contact of 0.27 um between two gates, two uncontacted gaps of 0.21 um (poly.2), the 0.27 um gap between the strips (diff/tap.3) and 0.135 um at each cell edge make 3.02 um, against 2.76 um for six sites. As drawn, the step from the 0.42 um inverter to the 0.65 and 1.0 um devices costs 0.325 um more (poly.7 with poly.4).
+
+The landed cell's REQ could be reached only inside the band (design review finding 12). REQ now has sites at both jog heights, on the left of the chain sites, so the tiler must keep the chain track to the right of x = 0.685 um. ``cells/sip_prio_1/draw.py`` writes the layout, and the planted fault ``tests/faults/prio_req_kill_swap.patch`` swaps REQ and KILL_IN in this schematic, layout and script.
+
+sip_priob_1
+-----------
+
+One odd row of the priority arbiter. GRANT = REQ & KILL_IN_N and KILL_OUT = REQ | !KILL_IN_N. The kill chain enters complemented on KILL_IN_N and leaves true on KILL_OUT, for the next row's sip_prio_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Gate width (um)
+     - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+     - Other mcon sites outside the band
+   * - REQ
+     - input
+     - 1.68
+     -
+     - x 0.68 at y = 0.85 and 1.87 um
+   * - KILL_IN_N
+     - input
+     - 2.49
+     - 1.53, 1.53
+     -
+   * - GRANT
+     - output
+     -
+     -
+     - x 3.49 at y = 0.51, 0.85, 1.87 and 2.21 um
+   * - KILL_OUT
+     - output
+     -
+     - 1.87 to 2.12, 2.04 to 2.54
+     -
+
+The kill chain passes one gate: KILL_OUT = !(req_n & KILL_IN_N), a NAND2 of KILL_IN_N and req_n = !REQ from an inverter, with KILL_IN_N on the nFET next to the output. GRANT is a NAND2 of REQ and KILL_IN_N (inner net grant_n) followed by an inverter, the circuit of sky130_fd_sc_hd__and2_1. Stacks are two high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Drain, gate, source
+   * - M1
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - req_n, REQ, VPWR
+   * - M2
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - req_n, REQ, VGND
+   * - M3
+     - pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - KILL_OUT, req_n, VPWR
+   * - M4
+     - pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - KILL_OUT, KILL_IN_N, VPWR
+   * - M5
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - KILL_OUT, KILL_IN_N, pd_kill
+   * - M6
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - pd_kill, req_n, VGND
+   * - M7
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - grant_n, REQ, VPWR
+   * - M8
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - grant_n, KILL_IN_N, VPWR
+   * - M9
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - grant_n, KILL_IN_N, pd_grant
+   * - M10
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_grant, REQ, VGND
+   * - M11
+     - pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - GRANT, grant_n, VPWR
+   * - M12
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - GRANT, grant_n, VGND
+
+
+Sizing
+~~~~~~
+
+KILL_OUT drives the next row's KILL_IN of sip_prio_1 (4.1 fF in its Liberty) and one row of track, about 4.6 fF. Its NAND2 takes the widest single-finger devices that the row holds (0.65 um nFETs in series, 1.0 um pFETs in parallel), as nand2b_1 does. GRANT leaves the stack through an inverter of the same size, and the NAND2 before it and the req_n inverter drive only gates inside the cell, so they stay at 0.42 um. KILL_IN_N then carries 2.49 um of gate, 0.94 times the capacitance of the pins of and2_1 and nand2b_1 that it would drive.
+
+``sipitch effort sip_priob_1 --load 4.6`` (the run named under sip_prio_1) gives g = 1.90 rising and 1.82 falling from KILL_IN_N to KILL_OUT at tt, with Cin 2.77 fF and 0.94 fF of KILL_OUT's own. At 4.6 fF and 0.122 ns (``sipitch datasheet sip_priob_1 --load 0.0046`` on the Liberty of 707e691, 2026-12-20) beside nand2b_1 from the kit's Liberty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - KILL_IN_N to KILL_OUT
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - nand2b_1 tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+     - nand2b_1 ss (ps)
+   * - KILL_IN_N rising, KILL_OUT falling
+     - 79.2
+     - 67.7
+     - 80.1
+     - 113.5
+     - 105.5
+     - 152.4
+   * - KILL_IN_N falling, KILL_OUT rising
+     - 108.9
+     - 70.8
+     - 111.9
+     - 135.2
+     - 97.4
+     - 149.5
+
+Two rows of the arbiter (sip_prio_1 into sip_priob_1, each at its load) pass the kill in 170 ps when it rises at the first row and 229 ps when it falls at tt, against 173 and 207 ps for nor2_1 into nand2b_1 from the kit's Liberty at the same loads, each stage taken at an input slew of 0.122 ns.
+
+Layout
+~~~~~~
+
+Eight sites (3.68 um). The gate columns are REQ (the inverter), REQ and KILL_IN_N (GRANT's NAND2), KILL_IN_N and req_n (KILL_OUT's NAND2) and grant_n (GRANT's inverter). The nFETs take two strips, [req_n] M2 [VGND] M10 [pd_grant] M9 [grant_n] and [KILL_OUT] M5 [pd_kill] M6 [VGND] M12 [GRANT]. The pFETs share one strip, [req_n] M1 [VPWR] M7 [grant_n] M8 [VPWR] M4 [KILL_OUT] M3 [VPWR] M11 [GRANT], which widens at x = 1.925 um. Poly bridges join the two REQ columns and, across the nFET gap, the two KILL_IN_N columns.
+
+One connection uses met1 in the band: req_n, from the inverter at the left end to the req_n gate (x 0.115 to 2.815 um, y 1.12 to 1.35 um), for the reason given under sip_prio_1 (here grant_n and KILL_OUT join nFET and pFET drains between them). grant_n crosses the same stretch in li1 on a low track (y 0.295 to 0.465 um) under the KILL_OUT contact. Magic's ``lef write`` puts the strip into OBS.
+
+The aim of six sites was not met. The pFET strip is contacted in every gap, six gates of 0.15 um, two ends of 0.26 um and five contacts of 0.27 um with the edges make 3.04 um, more than six sites (2.76 um). Four nodes of the pull-down end a strip (req_n, grant_n, KILL_OUT and GRANT), so it takes two strips, 3.44 um with the edges, more than seven sites (3.22 um). As drawn, the diffusion spans 0.135 to 3.465 um. The area is 0.80 times that of and2_1 with nand2b_1 (12.51 um2).
+
+As in sip_prio_1, REQ's sites sit left of the chain sites, so the tiler must keep the chain track right of x = 0.68 um. ``cells/sip_priob_1/draw.py`` writes the layout.
+
+sip_cbuf_2 and sip_cbuf_4
+-------------------------
+
+The inverting carry repeaters, Y = !A. A repeater row (one of these cells with a tap) keeps the chain rule's invariant because it inverts the chain signal once, and repeater rows go in pairs. The routed block also drives each chain's output to its port through sip_cbuf_2 and then sip_cbuf_4. A and Y are both chain pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - A gate width (um)
+     - Chain sites of A (x at y = 0.85 and 1.87 um)
+     - Chain sites of Y (x at y = 0.85 and 1.87 um)
+     - Sites
+     - Area (um2)
+   * - sip_cbuf_2
+     - 3.30
+     - 0.17 to 0.26 (met1 track 0.17)
+     - 0.61 to 0.77
+     - 3
+     - 3.754
+   * - sip_cbuf_4
+     - 6.60
+     - 0.17 to 0.26 (met1 track 0.17)
+     - 0.61 to 0.77 and 1.45 to 1.61 (track 1.53)
+     - 5
+     - 6.256
+
+sip_cbuf_2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Drain, gate, source
+   * - M1
+     - nfet_01v8
+     - 2 x 0.65
+     - 0.15
+     - Y, A, VGND
+   * - M2
+     - pfet_01v8_hvt
+     - 2 x 1.00
+     - 0.15
+     - Y, A, VPWR
+
+
+sip_cbuf_4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Drain, gate, source
+   * - M1
+     - nfet_01v8
+     - 4 x 0.65
+     - 0.15
+     - Y, A, VGND
+   * - M2
+     - pfet_01v8_hvt
+     - 4 x 1.00
+     - 0.15
+     - Y, A, VPWR
+
+
+Sizing
+~~~~~~
+
+Each is sized to drive the carry into several rows of sip_maj3i_1's CI with the track, about 2.8 fF a row (2.3 fF of CI from the Liberty and 0.5 fF of track), at an electrical effort near 3: sip_cbuf_2 has the devices of sky130_fd_sc_hd__inv_2 for four rows (11.2 fF), and sip_cbuf_4 those of inv_4 for eight (22.4 fF). ``sipitch effort`` (the run named under sip_prio_1) gives A 3.67 and 7.33 fF of gate at tt, g = 1.26 rising and 0.60 falling (their pFET to nFET ratio of 1.54 is below Rp/Rn of 3.2, which the reference inverter of τ has), and Y 1.05 and 2.12 fF of its own.
+
+At their loads and an input slew of 0.122 ns (``sipitch datasheet sip_cbuf_2 sip_cbuf_4 --load 0.0112`` and ``sipitch datasheet sip_cbuf_4 --load 0.0224`` on the Liberty of 707e691, 2026-12-20), beside the kit's inverters of the same devices at the same slew and load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - kit tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+     - kit ss (ps)
+   * - sip_cbuf_2, 11.2 fF, A rising, Y falling
+     - 64.0
+     - 37.4
+     - 64.0
+     - 89.0
+     - 57.8
+     - 103.1
+   * - sip_cbuf_2, 11.2 fF, A falling, Y rising
+     - 111.8
+     - 78.2
+     - 101.2
+     - 137.8
+     - 106.8
+     - 132.9
+   * - sip_cbuf_4, 22.4 fF, A rising, Y falling
+     - 62.6
+     - 37.4
+     - 64.8
+     - 87.5
+     - 57.9
+     - 104.7
+   * - sip_cbuf_4, 22.4 fF, A falling, Y rising
+     - 111.4
+     - 78.3
+     - 111.2
+     - 137.8
+     - 106.9
+     - 148.2
+
+At 5 fF (``make datasheet``, in the tables below) the energies are 1.00 to 1.08 times the kit's and the A capacitances 1.03 to 1.09 times, the extra from the li1 that brings A to both jog heights. The prediction is 0.58 to 0.78 times the Liberty, lowest on the falling output, where the 0.122 ns ramp is three times the stage's own RC.
+
+When a repeater pair pays for itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a stack, every row drives only the next row's CI, so the load of a row does not grow with the length of the chain, and the effort model gives every ripple row the same delay. A pair of repeater rows inserted into a ripple stack therefore never pays for itself. It adds two stages, and the carry cell that drives the first repeater sees 3.67 fF of A instead of the 3.45 fF of gate of the next adder row.
+
+A pair pays where the carry must cross rows that hold no chain cell, so that one net runs n rows of track. From the effort figures at tt, with R the mean of the rising and falling drive of the carry path (sip_maj3i_1: (15.56 + 25.54) / 2 = 20.55 kOhm; sip_cbuf_2: (3.05 + 6.39) / 2 = 4.72 kOhm), the cells' own capacitances (1.36 and 1.05 fF), the next adder row's 3.45 fF of gate at the far end and 0.5 fF of track a row:
+
+* unbuffered, sip_maj3i_1 drives the wire: 20.55 x (1.36 + 3.45 + 0.5 n) = 98.8 + 10.3 n ps,
+* with a pair of sip_cbuf_2 after it: 20.55 x (1.36 + 3.67) + 4.72 x (1.05 + 3.67) + 4.72 x (1.05 + 3.45 + 0.5 n) = 146.9 + 2.36 n ps.
+
+The pair pays for itself from about six rows of wire (n = 6.1). No bench has measured this case yet, so there is no measured figure beside the model's.
+
+Layout
+~~~~~~
+
+Both cells are one row of fingers, supply, gate, Y, gate, supply, repeated, with the gates 0.42 um apart and the diffusion 0.135 um from each edge. One poly bar between the diffusions joins all gates to a poly contact at the left, and A's li1 runs up the left supply column over that contact (y 0.765 to 1.955 um), 0.22 um from the supply strips above and below it, which therefore carry one diffusion contact each. In sip_cbuf_4 the two Y drain strips meet in li1 at y = 1.075 to 1.245 um between the middle column's supply strips. Neither cell uses band metal, and both carry an npc mask hint across the cell, because the poly contact's npc sits 0.075 um from the left edge (npc.2 between abutting cells).
+
+Both take the widths of the kit's inv_2 and inv_4: the fingers alone need 1.36 and 2.20 um, more than two and four sites. The extra contacts that the left supply column gives up cost no width. ``cells/sip_cbuf_2/draw.py`` and ``cells/sip_cbuf_4/draw.py`` write the layouts.
 
 sip_inc_1
 ---------

@@ -33,11 +33,14 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 | sip_maj3i_1 | CO_N = !((A&B) \| (A&CI) \| (B&CI)), mirror carry | sized by logical effort, drawn in seven sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_maj3i_2 | as sip_maj3i_1, twice the drive | sized by logical effort, drawn in twelve sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_sumi_1 | S_N = !(((A\|B\|CI)&CO_N) \| (A&B&CI)), mirror sum | sized by logical effort, drawn in nine sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
-| sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_prio_1 | GRANT = REQ&!KILL_IN, KILL_OUT_N = !(REQ\|KILL_IN) | sized by logical effort, drawn in seven sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_priob_1 | GRANT = REQ&KILL_IN_N, KILL_OUT = REQ\|!KILL_IN_N | sized by logical effort, drawn in eight sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_cbuf_2 | Y = !A, inverting carry repeater | drawn in three sites (the width of inv_2), characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_cbuf_4 | Y = !A, twice the drive of sip_cbuf_2 | drawn in five sites (the width of inv_4), characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, NAND2, OAI21 and NOR2 | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
 
-The other cells of the plan and the datapaths are not built yet. Each of them has a row in `signoff/pending`.
+Every cell of the plan's first set is drawn. The datapaths are not built yet, and each has a row in `signoff/pending`.
 
 ## Routed block
 
