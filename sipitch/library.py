@@ -120,7 +120,6 @@ class Cell:
     inputs: tuple
     outputs: dict
     chain: tuple
-    kit_equivalent: tuple = ()
     notes: str = ""
     # greatest load of each output in the Liberty tables, in pF
     max_capacitance: dict = None
@@ -165,7 +164,6 @@ CELLS = {
             ("A", "B", "CI"),
             {"CO_N": "!((A&B) | (A&CI) | (B&CI))"},
             chain=("CI", "CO_N"),
-            kit_equivalent=("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__inv_1"),
             notes="mirror carry, CI on the devices nearest the output",
             max_capacitance={"CO_N": 0.025},
         ),
@@ -174,7 +172,6 @@ CELLS = {
             ("A", "B", "CI"),
             {"CO_N": "!((A&B) | (A&CI) | (B&CI))"},
             chain=("CI", "CO_N"),
-            kit_equivalent=("sky130_fd_sc_hd__maj3_2", "sky130_fd_sc_hd__inv_2"),
             notes="as sip_maj3i_1, twice the drive",
             max_capacitance={"CO_N": 0.051},
         ),
@@ -183,7 +180,6 @@ CELLS = {
             ("A", "B", "CI", "CO_N"),
             {"S_N": "!(((A|B|CI) & CO_N) | (A&B&CI))"},
             chain=("CI", "CO_N"),
-            kit_equivalent=("sky130_fd_sc_hd__fa_1",),
             notes="mirror sum from the inverted carry",
             max_capacitance={"S_N": 0.013},
         ),
@@ -192,7 +188,6 @@ CELLS = {
             ("A", "CI"),
             {"S": "(A^CI)", "CO_N": "!(A&CI)"},
             chain=("CI", "CO_N"),
-            kit_equivalent=("sky130_fd_sc_hd__ha_1",),
             max_capacitance={"S": 0.098, "CO_N": 0.032},
         ),
         Cell(
@@ -200,7 +195,6 @@ CELLS = {
             ("A", "CI_N"),
             {"S": "(A^!CI_N)", "CO": "(A&!CI_N)"},
             chain=("CI_N", "CO"),
-            kit_equivalent=("sky130_fd_sc_hd__ha_1",),
             max_capacitance={"S": 0.013, "CO": 0.016},
         ),
         Cell(
@@ -208,7 +202,6 @@ CELLS = {
             ("REQ", "KILL_IN"),
             {"GRANT": "(REQ&!KILL_IN)", "KILL_OUT_N": "!(REQ|KILL_IN)"},
             chain=("KILL_IN", "KILL_OUT_N"),
-            kit_equivalent=("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2b_1"),
             max_capacitance={"GRANT": 0.045, "KILL_OUT_N": 0.045},
         ),
         Cell(
@@ -216,7 +209,6 @@ CELLS = {
             ("REQ", "KILL_IN_N"),
             {"GRANT": "(REQ&KILL_IN_N)", "KILL_OUT": "(REQ|!KILL_IN_N)"},
             chain=("KILL_IN_N", "KILL_OUT"),
-            kit_equivalent=("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__nand2b_1"),
             max_capacitance={"GRANT": 0.09, "KILL_OUT": 0.09},
         ),
         Cell(
@@ -224,7 +216,6 @@ CELLS = {
             ("A",),
             {"Y": "!A"},
             chain=("A", "Y"),
-            kit_equivalent=("sky130_fd_sc_hd__inv_2",),
             notes="inverting carry repeater",
             max_capacitance={"Y": 0.2},
         ),
@@ -233,7 +224,6 @@ CELLS = {
             ("A",),
             {"Y": "!A"},
             chain=("A", "Y"),
-            kit_equivalent=("sky130_fd_sc_hd__inv_4",),
             notes="as sip_cbuf_2, twice the drive",
             max_capacitance={"Y": 0.4},
         ),
