@@ -20,7 +20,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(CORNERS:%=build/lib/sipitch__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views calibrate characterise verilog datasheet effort ring block signoff test chain pending clean
+.PHONY: all views calibrate characterise verilog datasheet effort ring carry block signoff test chain pending clean
 
 all:
 	@status=0; $(MAKE) --no-print-directory calibrate signoff || status=$$?; \
@@ -84,6 +84,15 @@ ring: $(EXTRACTED) build/calibration.json | $(VENV)/installed
 		|| { cat build/log/extract_ring.log; exit 1; }
 	$(VENV)/bin/sipitch ring --jobs $(JOBS) > build/ring.txt || { cat build/ring.txt; exit 1; }
 	@cat build/ring.txt
+
+# 16-bit carry chains of sip_inc_1 with sip_incb_1 and of ha_1, driven by buf_1, at both corners, outside ci
+KIT_CARRY := sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__buf_1
+
+carry: $(EXTRACTED) build/calibration.json | $(VENV)/installed
+	signoff extract signoff/sipitch.toml $(KIT_CARRY) --out build/carry/extract > build/log/extract_carry.log 2>&1 \
+		|| { cat build/log/extract_carry.log; exit 1; }
+	$(VENV)/bin/sipitch carry --jobs $(JOBS) > build/carry.txt || { cat build/carry.txt; exit 1; }
+	@cat build/carry.txt
 
 # the kit's inv_1 against the published figures, and cg, rn and rp at each corner
 build/calibration.json: $(addprefix sipitch/,calibrate.py ngspice.py kit.py chain.py) | $(VENV)/installed

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import calibrate, chain, characterise, datasheet, effort, kit, library, ring, verilog
+from . import calibrate, carry, chain, characterise, datasheet, effort, kit, library, ring, verilog
 
 
 def add_corners(parser):
@@ -82,6 +82,16 @@ def main(argv=None):
     ring_parser.add_argument("--calibration", default="build/calibration.json", help="Cg, Rn and Rp")
     add_jobs(ring_parser)
 
+    carry_parser = commands.add_parser(
+        "carry", help="16-bit carry chains of sip_inc_1 with sip_incb_1 and of ha_1, extracted, at each corner"
+    )
+    add_corners(carry_parser)
+    carry_parser.add_argument("--benches", default="benches", help="folder of carry_NAME.sp")
+    carry_parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice")
+    carry_parser.add_argument("--calibration", default="build/calibration.json", help="Cg, Rn and Rp")
+    carry_parser.add_argument("--work", default="build/carry", help="run folders")
+    add_jobs(carry_parser)
+
     args = parser.parse_args(argv)
     if args.command == "chain":
         return chain.run(args.cells, Path(args.root))
@@ -105,6 +115,11 @@ def main(argv=None):
         )
     if args.command == "ring":
         return ring.run(
+            args.corner or list(kit.CORNERS), Path(args.benches), Path(args.extracted), Path(args.work), args.jobs,
+            Path(args.calibration),
+        )
+    if args.command == "carry":
+        return carry.run(
             args.corner or list(kit.CORNERS), Path(args.benches), Path(args.extracted), Path(args.work), args.jobs,
             Path(args.calibration),
         )
