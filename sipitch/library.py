@@ -195,7 +195,7 @@ CELLS = {
             ("A", "CI_N"),
             {"S": "(A^!CI_N)", "CO": "(A&!CI_N)"},
             chain=("CI_N", "CO"),
-            max_capacitance={"S": 0.013, "CO": 0.016},
+            max_capacitance={"S": 0.026, "CO": 0.043},
         ),
         Cell(
             "sip_prio_1",

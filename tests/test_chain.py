@@ -162,8 +162,8 @@ def test_missing_pin_fails_its_site():
     assert not found["B"].passed and found["B"].reason == "no label B"
 
 
-# cells whose pins keep no site outside the band, until their redraw; each must still fail
-SITE_MISSES = {("sip_inc_1", "A"), ("sip_incb_1", "A")}
+# cells whose pins keep no site outside the band, until their redraw; each must still fail (none now)
+SITE_MISSES = set()
 
 
 def drawn():

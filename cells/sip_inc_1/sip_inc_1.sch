@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=0.15 W=0.65 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=CO_N}
-C {lab_pin.sym} -20 100 0 0 {name=l2 lab=A}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=CI}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=pd_nand}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=M2 L=0.15 W=0.65 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 70 0 1 {name=l5 lab=pd_nand}
-C {lab_pin.sym} 130 100 0 0 {name=l6 lab=CI}
+C {lab_pin.sym} 130 100 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 170 130 0 1 {name=l7 lab=VGND}
 C {lab_pin.sym} 170 100 0 1 {name=l8 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -100 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}

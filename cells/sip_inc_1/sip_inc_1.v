@@ -12,10 +12,10 @@ module sip_inc_1 (A, CI, S, CO_N);
     assign CO_N = ~(A & CI);
 
     specify
-        (A => S) = (0.2934, 0.3275);
-        (CI => S) = (0.3068, 0.3426);
-        (A -=> CO_N) = (0.1887, 0.1094);
-        (CI -=> CO_N) = (0.2065, 0.1101);
+        (A => S) = (0.3264, 0.3336);
+        (CI => S) = (0.2919, 0.3471);
+        (A -=> CO_N) = (0.2162, 0.0835);
+        (CI -=> CO_N) = (0.1912, 0.0838);
     endspecify
 endmodule
 `endcelldefine

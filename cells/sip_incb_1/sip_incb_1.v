@@ -12,10 +12,10 @@ module sip_incb_1 (A, CI_N, S, CO);
     assign CO = (A & ~CI_N);
 
     specify
-        (A => S) = (0.3241, 0.1943);
-        (CI_N => S) = (0.2848, 0.2241);
-        (A +=> CO) = (0.2760, 0.3228);
-        (CI_N -=> CO) = (0.3965, 0.0672);
+        (A => S) = (0.3838, 0.2587);
+        (CI_N => S) = (0.2289, 0.1895);
+        (A +=> CO) = (0.2435, 0.2630);
+        (CI_N -=> CO) = (0.1891, 0.0953);
     endspecify
 endmodule
 `endcelldefine
