@@ -11,27 +11,32 @@ N_NARROW_TOP = 131
 N_WIDE_TOP = 177
 P_TOP = 497
 P_NARROW_BOTTOM = 413
+P_NAND_CI_BOTTOM = 371
 P_WIDE_BOTTOM = 297
 POLY_BOTTOM = 21
 POLY_TOP = 523
 GATE_LENGTH = 30
+POLY_JOG = 232
 
-# gate columns, left to right: left x, wide nfet, wide pfet
+# gate columns, left to right: nfet left x, pfet left x, wide nfet, pfet bottom
 #   A CI (nand2) | CI A CO_N (oai21) | xnor (inverter)
 GATES = [
-    (79, True, False),
-    (163, True, False),
-    (357, False, False),
-    (441, False, False),
-    (525, False, False),
-    (719, True, True),
+    (79, 79, True, P_NARROW_BOTTOM),
+    (163, 174, True, P_NAND_CI_BOTTOM),
+    (357, 357, False, P_NARROW_BOTTOM),
+    (441, 441, False, P_NARROW_BOTTOM),
+    (525, 525, False, P_NARROW_BOTTOM),
+    (719, 719, True, P_WIDE_BOTTOM),
 ]
 
-# the nfets break after the nand2 and after the oai21, the pfets run through;
-# the inverter's pfet keeps 0.25 um of its own width beside its gate (poly.7)
+# the nfets break after the nand2 and after the oai21, the pfets run through
 N_STRIPS = [(27, 245, True), (305, 607, False), (667, 801, True)]
 P_STRIPS = [(27, 801)]
-P_WIDE_LEFT = 669
+
+# a wide pfet keeps 0.25 um of its own width beside its gate (poly.7); the nand2's CI
+# pfet sits 0.055 um right of its nfet, jogging in the contact pad, so that its widening
+# clears the A gate's poly by 0.075 um (poly.4)
+P_WIDENINGS = [(124, 254, P_NAND_CI_BOTTOM), (669, 801, P_WIDE_BOTTOM)]
 
 NDIFFC = [(35, 59), (203, 59), (313, 59), (397, 59), (481, 75), (565, 75), (675, 59), (759, 59), (759, 127)]
 PDIFFC = [(35, 451), (119, 451), (313, 451), (481, 451), (675, 451), (759, 313), (759, 381), (759, 449)]
@@ -107,9 +112,9 @@ def paint(layer, x0, y0, x1, y1):
     layers[layer].append((x0, y0, x1, y1))
 
 
-def spans(x0, x1):
-    """pieces of a diffusion strip between the gates"""
-    edges = sorted(x for gate, _, _ in GATES for x in (gate, gate + GATE_LENGTH))
+def spans(x0, x1, column):
+    """pieces of a diffusion strip between the gates, at their nfet (column 0) or pfet (1) x"""
+    edges = sorted(x for gate in GATES for x in (gate[column], gate[column] + GATE_LENGTH))
     cuts = [x0] + [x for x in edges if x0 < x < x1] + [x1]
     return list(zip(cuts[::2], cuts[1::2]))
 
@@ -118,24 +123,27 @@ paint("nwell", -38, 261, WIDTH + 38, 582)
 paint("pwell", 5, 21, WIDTH - 5, 203)
 paint("pwell", 29, -17, 63, 21)
 
-for x, n_wide, p_wide in GATES:
+for n_x, p_x, n_wide, p_bottom in GATES:
     n_top = N_WIDE_TOP if n_wide else N_NARROW_TOP
-    p_bottom = P_WIDE_BOTTOM if p_wide else P_NARROW_BOTTOM
-    paint("scnmos", x, N_BOTTOM, x + GATE_LENGTH, n_top)
-    paint("scpmoshvt", x, p_bottom, x + GATE_LENGTH, P_TOP)
-    paint("poly", x, POLY_BOTTOM, x + GATE_LENGTH, N_BOTTOM)
-    paint("poly", x, n_top, x + GATE_LENGTH, p_bottom)
-    paint("poly", x, P_TOP, x + GATE_LENGTH, POLY_TOP)
+    paint("scnmos", n_x, N_BOTTOM, n_x + GATE_LENGTH, n_top)
+    paint("scpmoshvt", p_x, p_bottom, p_x + GATE_LENGTH, P_TOP)
+    paint("poly", n_x, POLY_BOTTOM, n_x + GATE_LENGTH, N_BOTTOM)
+    if n_x == p_x:
+        paint("poly", n_x, n_top, n_x + GATE_LENGTH, p_bottom)
+    else:
+        paint("poly", n_x, n_top, n_x + GATE_LENGTH, POLY_JOG)
+        paint("poly", p_x, POLY_JOG, p_x + GATE_LENGTH, p_bottom)
+    paint("poly", p_x, P_TOP, p_x + GATE_LENGTH, POLY_TOP)
 
 for x0, x1, wide in N_STRIPS:
-    for a, b in spans(x0, x1):
+    for a, b in spans(x0, x1, 0):
         paint("ndiff", a, N_BOTTOM, b, N_WIDE_TOP if wide else N_NARROW_TOP)
 for x0, x1 in P_STRIPS:
-    for a, b in spans(x0, x1):
-        if a < P_WIDE_LEFT < b:
-            paint("pdiff", a, P_NARROW_BOTTOM, P_WIDE_LEFT, P_TOP)
-            a = P_WIDE_LEFT
-        paint("pdiff", a, P_WIDE_BOTTOM if a >= P_WIDE_LEFT else P_NARROW_BOTTOM, b, P_TOP)
+    for a, b in spans(x0, x1, 1):
+        paint("pdiff", a, P_NARROW_BOTTOM, b, P_TOP)
+for x0, x1, bottom in P_WIDENINGS:
+    for a, b in spans(x0, x1, 1):
+        paint("pdiff", a, bottom, b, P_NARROW_BOTTOM)
 
 for x, y in NDIFFC:
     paint("ndiffc", x, y, x + 34, y + 34)

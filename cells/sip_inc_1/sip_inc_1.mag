@@ -16,7 +16,7 @@ rect 525 47 555 131
 rect 719 47 749 177
 << scpmoshvt >>
 rect 79 413 109 497
-rect 163 413 193 497
+rect 174 371 204 497
 rect 357 413 387 497
 rect 441 413 471 497
 rect 525 413 555 497
@@ -33,13 +33,16 @@ rect 667 47 719 177
 rect 749 47 801 177
 << pdiff >>
 rect 27 413 79 497
-rect 109 413 163 497
-rect 193 413 357 497
+rect 109 413 174 497
+rect 204 413 357 497
 rect 387 413 441 497
 rect 471 413 525 497
-rect 555 413 669 497
-rect 669 297 719 497
-rect 749 297 801 497
+rect 555 413 719 497
+rect 749 413 801 497
+rect 124 371 174 413
+rect 204 371 254 413
+rect 669 297 719 413
+rect 749 297 801 413
 << ndiffc >>
 rect 35 59 69 93
 rect 203 59 237 93
@@ -64,8 +67,9 @@ rect 79 21 109 47
 rect 79 177 109 413
 rect 79 497 109 523
 rect 163 21 193 47
-rect 163 177 193 413
-rect 163 497 193 523
+rect 163 177 193 232
+rect 174 232 204 371
+rect 174 497 204 523
 rect 357 21 387 47
 rect 357 131 387 413
 rect 357 497 387 523

@@ -19,7 +19,7 @@ C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=CO_N}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=VPWR}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 -100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 -100 0 0 {name=M4 L=0.15 W=0.63 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 470 -130 0 1 {name=l13 lab=CO_N}
 C {lab_pin.sym} 430 -100 0 0 {name=l14 lab=CI}
 C {lab_pin.sym} 470 -70 0 1 {name=l15 lab=VPWR}

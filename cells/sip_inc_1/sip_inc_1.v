@@ -12,10 +12,10 @@ module sip_inc_1 (A, CI, S, CO_N);
     assign CO_N = ~(A & CI);
 
     specify
-        (A => S) = (0.3264, 0.3336);
-        (CI => S) = (0.2919, 0.3471);
-        (A -=> CO_N) = (0.2162, 0.0835);
-        (CI -=> CO_N) = (0.1912, 0.0838);
+        (A => S) = (0.3296, 0.3339);
+        (CI => S) = (0.2610, 0.3469);
+        (A -=> CO_N) = (0.2183, 0.0844);
+        (CI -=> CO_N) = (0.1481, 0.0852);
     endspecify
 endmodule
 `endcelldefine
