@@ -5,19 +5,19 @@ Every cell is a row cell on the unithd site (0.46 um wide, 2.72 um high) that ab
 
 Port order follows the kit: inputs, outputs, then VPWR, VGND, VPB and VNB. The schematic (``cells/NAME/NAME.sch``), the port numbers of the layout (``cells/NAME/NAME.mag``) and the committed LEF (``lef/NAME.lef``) use the same order.
 
-Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout, and also that every signal pin has an mcon site on one of the met1 tracks outside the band (y = 0.51, 0.85, 1.87 or 2.21 um), so that no pin can be reached only through the band. A of sip_inc_1 and of sip_incb_1 have no such site yet, and each stands in ``signoff/pending``. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_prio_1 and on 2026-12-20 for the others.
+Every chain pin covers y = 0.85 um and y = 1.87 um in li1 with room for an mcon, so that the tiler can land the met1 jogs of the chain track in either orientation. ``make chain`` checks this on the layout, and also that every signal pin has an mcon site on one of the met1 tracks outside the band (y = 0.51, 0.85, 1.87 or 2.21 um), so that no pin can be reached only through the band. Every signal pin of every cell has one. The chain sites in the table of each cell are those that ``make chain`` printed for these layouts, on 2026-12-19 for sip_prio_1 and on 2026-12-20 for the others.
 
 Areas and checks below are from the sign-off run named in each section, and device sizes are from the schematic netlist that LVS matched to the layout.
 
 Sizing
 ------
 
-sip_maj3i_1, sip_maj3i_2, sip_sumi_1, sip_prio_1, sip_priob_1, sip_cbuf_2 and sip_cbuf_4 are sized by logical effort from the calibration's Cg, Rn and Rp for their loads, as their sections describe. sip_inc_1 and sip_incb_1 were sized before the calibration existed, from the row template and the li1 routing. Each of their devices is a single finger, and stacked devices are drawn at the width of the stage's other devices rather than at twice it. Their output inverter has the pFET to nFET ratio of sky130_fd_sc_hd__inv_1 (1.0/0.65 um), while the NAND2 and OAI21 of sip_inc_1 and all of sip_incb_1 have 0.42 um pFETs like their nFETs, as in the same gates of sky130_fd_sc_hd__ha_1, so that the li1 band between the diffusions keeps its height. Their sizing by logical effort for each cell's load in the datapath is not done yet and has a row in ``signoff/pending``.
+Every cell is sized by logical effort from the calibration's Cg, Rn and Rp for its load in the datapath, as its section describes. Each device is a single finger except in sip_maj3i_2 and the repeaters, which double or quadruple the devices of their single-drive forms. The widest single-finger devices that the row holds, 0.65 um nFETs and 1.0 um pFETs as in sky130_fd_sc_hd__inv_1, go on the paths that a chain or a long output loads, and 0.42 um devices inside the cells.
 
 Area
 ----
 
-The areas below are the figures ``sip_prio_1.area_um2``, ``sip_priob_1.area_um2``, ``sip_cbuf_2.area_um2`` and ``sip_cbuf_4.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 707e691 (2026-12-20), ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the same command run on 2026-12-20, ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), and ``sip_sumi_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of b0650f2 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
+The areas below are the figures ``sip_prio_1.area_um2``, ``sip_priob_1.area_um2``, ``sip_cbuf_2.area_um2`` and ``sip_cbuf_4.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 707e691 (2026-12-20), ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 48f4947 (2026-12-20), ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), and ``sip_sumi_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of b0650f2 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
 
 .. list-table::
    :header-rows: 1
@@ -79,35 +79,35 @@ The areas below are the figures ``sip_prio_1.area_um2``, ``sip_priob_1.area_um2`
      - 6.26
      - 1.00
    * - sip_inc_1
-     - 10
-     - 4.60
-     - 12.51
+     - 9
+     - 4.14
+     - 11.26
      - sky130_fd_sc_hd__ha_1 (4.60 um)
      - 12.51
-     - 1.00
+     - 0.90
    * - sip_inc_1
-     - 10
-     - 4.60
-     - 12.51
+     - 9
+     - 4.14
+     - 11.26
      - sky130_fd_sc_hd__xor2_1 (3.22 um) with nand2_1 (1.38 um)
      - 12.51
-     - 1.00
+     - 0.90
    * - sip_incb_1
-     - 11
-     - 5.06
-     - 13.76
+     - 9
+     - 4.14
+     - 11.26
      - sky130_fd_sc_hd__ha_1 (4.60 um)
      - 12.51
-     - 1.10
+     - 0.90
    * - sip_incb_1
-     - 11
-     - 5.06
-     - 13.76
+     - 9
+     - 4.14
+     - 11.26
      - sky130_fd_sc_hd__xnor2_1 (3.22 um) with nor2b_1 (2.30 um)
      - 15.01
-     - 0.92
+     - 0.75
 
-The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, sip_maj3i_2 has the area of the kit's pair at twice the drive, sip_maj3i_1 with sip_sumi_1 (24 devices) has the area of fa_1 (28 devices), and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes as much area as either: the section on sip_inc_1 says what took its tenth site. sip_incb_1 has 14 devices and takes 1.10 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.92 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions; xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
+The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, sip_maj3i_2 has the area of the kit's pair at twice the drive, sip_maj3i_1 with sip_sumi_1 (24 devices) has the area of fa_1 (28 devices), and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes 0.90 times the area of either. sip_incb_1 has twelve devices and takes 0.90 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.75 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions. xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
 
 Characterisation
 ----------------
@@ -128,7 +128,7 @@ Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns).
    * - leakage
      - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
    * - max_capacitance
-     - the greatest load, chosen so that no transition of the tables at either corner exceeds the kit's ``default_max_transition`` of 1.5 ns, with the slowest corner (ss_100C_1v60) setting it: 25 fF on CO_N of sip_maj3i_1, 51 fF on CO_N of sip_maj3i_2, 13 fF on S_N of sip_sumi_1, 16 fF on GRANT and 45 fF on KILL_OUT_N of sip_prio_1, 98 fF on S and 32 fF on CO_N of sip_inc_1, 13 fF on S and 16 fF on CO of sip_incb_1. A test fails a committed Liberty of either corner whose transition at max_capacitance passes 1.5 ns
+     - the greatest load, chosen so that no transition of the tables at either corner exceeds the kit's ``default_max_transition`` of 1.5 ns, with the slowest corner (ss_100C_1v60) setting it: 25 fF on CO_N of sip_maj3i_1, 51 fF on CO_N of sip_maj3i_2, 13 fF on S_N of sip_sumi_1, 16 fF on GRANT and 45 fF on KILL_OUT_N of sip_prio_1, 98 fF on S and 32 fF on CO_N of sip_inc_1, 26 fF on S and 43 fF on CO of sip_incb_1. A test fails a committed Liberty of either corner whose transition at max_capacitance passes 1.5 ns
    * - Verilog delay
      - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
 
@@ -617,9 +617,9 @@ sip_cbuf_2 and sip_cbuf_4 are set beside inv_2 and inv_4, whose devices they hav
      - 9.250
      - 8.973
 
-The tables of sip_inc_1 are the output of ``make datasheet`` on 2026-12-20, on the Liberty committed with the cell. S is set beside the SUM of ha_1 and the X of xor2_1, and CO_N beside the Y of nand2_1 and beside the COUT of ha_1. COUT is the true carry, so its fall stands beside the rise of CO_N and its rise beside the fall of CO_N, in the rows of CO_N. The kit states each input to an exclusive or as two timing groups, one of each sense, and each figure takes the slower of the two, as the characterisation here takes the slower side state of its one non-unate arc.
+The tables of sip_inc_1 and sip_incb_1 below are the output of ``sipitch datasheet`` on the Liberty of 48f4947 (2026-12-20), which redrew both cells. S is set beside the SUM of ha_1 and the X of xor2_1, and CO_N beside the COUT of ha_1 and the Y of nand2_1. COUT is the true carry, so its fall stands beside the rise of CO_N and its rise beside the fall of CO_N, in the rows of CO_N. The kit states each input to an exclusive or as two timing groups, one of each sense, and each figure takes the slower of the two, as the characterisation here takes the slower side state of its one non-unate arc.
 
-Beside ha_1, S takes 0.87 to 1.06 times the delay of SUM at tt and 0.72 to 0.83 times at ss, and CO_N falls in 0.68 times the time that COUT takes to rise at tt. CO_N rises in 0.87 to 1.02 times the time that COUT takes to fall at tt, but with a transition 3.8 to 4.2 times slower: the 0.42 um pFETs of the NAND2 drive the CO_N pair of the OAI21 and the load with no buffer, where ha_1 has an inverter on its carry. Beside xor2_1 with nand2_1, whose 0.65/1.0 um devices in single gates have no internal stage, sip_inc_1 takes 1.3 to 2.3 times the delay at both corners and loads each input with about half the capacitance. An edge of A or CI switches S and CO_N together, and the energy of the event appears in the tables of both outputs, so each energy row here holds the whole cell's event against one kit output's. Leakage is about the same at tt, and the ss leakage of the kit is the model matter described below.
+Beside ha_1, sip_inc_1 takes 0.73 to 1.00 times the delay of its rising edges and 0.52 to 1.07 times of its falling ones at tt, and 0.42 to 0.84 times at ss. Its CO_N has no buffer, so its transitions reach 4.2 times those of COUT. Beside xor2_1 with nand2_1, whose 0.65/1.0 um devices in single gates have no internal stage, it takes 0.85 to 2.6 times the delay and loads each input with about half the capacitance. An edge of A or CI switches S and CO_N together, and the energy of the event appears in the tables of both outputs, so each energy row here holds the whole cell's event against one kit output's.
 
 Beside sky130_fd_sc_hd__ha_1:
 
@@ -632,124 +632,124 @@ Beside sky130_fd_sc_hd__ha_1:
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 277.5
+     - 313.7
      - 319.0
-     - 432.1
+     - 492.6
      - 600.7
    * - A to S cell_fall (ps)
-     - 313.8
+     - 320.2
      - 329.7
-     - 507.4
+     - 518.8
      - 685.2
    * - A to S rise_transition (ps)
-     - 73.5
+     - 73.3
      - 60.0
-     - 106.0
+     - 105.9
      - 102.0
    * - A to S fall_transition (ps)
-     - 65.2
+     - 66.1
      - 64.0
-     - 102.0
+     - 103.3
      - 129.2
    * - A to S rise plus fall energy (fJ)
-     - 26.43
+     - 28.40
      - 13.95
-     - 21.38
+     - 22.92
      - 9.13
    * - CI to S cell_rise (ps)
-     - 290.9
+     - 245.1
      - 314.7
-     - 452.8
+     - 364.0
      - 593.6
    * - CI to S cell_fall (ps)
-     - 328.9
+     - 333.3
      - 311.3
-     - 536.4
+     - 544.0
      - 647.6
    * - CI to S rise_transition (ps)
-     - 73.3
+     - 72.9
      - 61.1
-     - 105.5
+     - 105.3
      - 104.2
    * - CI to S fall_transition (ps)
-     - 65.2
+     - 66.2
      - 64.3
-     - 101.9
+     - 103.2
      - 129.6
    * - CI to S rise plus fall energy (fJ)
-     - 27.33
+     - 27.45
      - 14.04
-     - 22.00
+     - 22.19
      - 9.15
    * - A to CO_N cell_rise (ps)
-     - 206.7
+     - 236.2
      - 236.4
-     - 304.2
+     - 352.4
      - 447.5
    * - A to CO_N cell_fall (ps)
-     - 118.1
+     - 90.1
      - 173.0
-     - 184.7
+     - 132.1
      - 312.3
    * - A to CO_N rise_transition (ps)
-     - 199.6
+     - 225.3
      - 53.2
-     - 309.9
+     - 349.9
      - 102.9
    * - A to CO_N fall_transition (ps)
-     - 96.3
+     - 64.7
      - 68.5
-     - 164.6
+     - 98.6
      - 114.1
    * - A to CO_N rise plus fall energy (fJ)
-     - 31.30
+     - 35.28
      - 14.54
-     - 25.20
+     - 28.44
      - 9.43
    * - CI to CO_N cell_rise (ps)
-     - 224.5
+     - 160.1
      - 219.6
-     - 332.2
+     - 212.5
      - 417.6
    * - CI to CO_N cell_fall (ps)
-     - 118.9
+     - 91.0
      - 172.9
-     - 193.7
+     - 128.8
      - 304.1
    * - CI to CO_N rise_transition (ps)
-     - 214.1
+     - 136.6
      - 50.9
-     - 330.4
+     - 193.9
      - 100.5
    * - CI to CO_N fall_transition (ps)
-     - 94.5
+     - 69.3
      - 68.6
-     - 164.8
+     - 99.7
      - 114.1
    * - CI to CO_N rise plus fall energy (fJ)
-     - 31.75
+     - 30.95
      - 14.57
-     - 25.56
+     - 25.13
      - 9.42
    * - leakage (pW)
-     - 6.63
+     - 6.34
      - 7.81
-     - 10.51
+     - 13.37
      - 9258.79
    * - area (um2)
+     - 11.261
      - 12.512
-     - 12.512
-     - 12.512
+     - 11.261
      - 12.512
    * - A capacitance (fF)
-     - 2.904
+     - 3.521
      - 3.026
-     - 2.837
+     - 3.430
      - 2.904
    * - CI capacitance (fF)
-     - 3.481
+     - 3.413
      - 2.838
-     - 3.386
+     - 3.328
      - 2.742
 
 Beside sky130_fd_sc_hd__xor2_1 (S) with nand2_1 (CO_N):
@@ -763,129 +763,127 @@ Beside sky130_fd_sc_hd__xor2_1 (S) with nand2_1 (CO_N):
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 277.5
+     - 313.7
      - 203.5
-     - 432.1
+     - 492.6
      - 311.5
    * - A to S cell_fall (ps)
-     - 313.8
+     - 320.2
      - 195.1
-     - 507.4
+     - 518.8
      - 332.4
    * - A to S rise_transition (ps)
-     - 73.5
+     - 73.3
      - 154.7
-     - 106.0
+     - 105.9
      - 253.0
    * - A to S fall_transition (ps)
-     - 65.2
+     - 66.1
      - 60.8
-     - 102.0
+     - 103.3
      - 125.1
    * - A to S rise plus fall energy (fJ)
-     - 26.43
+     - 28.40
      - 16.52
-     - 21.38
+     - 22.92
      - 13.90
    * - CI to S cell_rise (ps)
-     - 290.9
+     - 245.1
      - 182.7
-     - 452.8
+     - 364.0
      - 312.6
    * - CI to S cell_fall (ps)
-     - 328.9
+     - 333.3
      - 176.4
-     - 536.4
+     - 544.0
      - 301.6
    * - CI to S rise_transition (ps)
-     - 73.3
+     - 72.9
      - 154.4
-     - 105.5
+     - 105.3
      - 253.1
    * - CI to S fall_transition (ps)
-     - 65.2
+     - 66.2
      - 64.5
-     - 101.9
+     - 103.2
      - 126.0
    * - CI to S rise plus fall energy (fJ)
-     - 27.33
+     - 27.45
      - 14.54
-     - 22.00
+     - 22.19
      - 12.52
    * - A to CO_N cell_rise (ps)
-     - 206.7
+     - 236.2
      - 101.3
-     - 304.2
+     - 352.4
      - 135.9
    * - A to CO_N cell_fall (ps)
-     - 118.1
+     - 90.1
      - 79.0
-     - 184.7
+     - 132.1
      - 143.6
    * - A to CO_N rise_transition (ps)
-     - 199.6
+     - 225.3
      - 66.8
-     - 309.9
+     - 349.9
      - 97.7
    * - A to CO_N fall_transition (ps)
-     - 96.3
+     - 64.7
      - 58.3
-     - 164.6
+     - 98.6
      - 108.4
    * - A to CO_N rise plus fall energy (fJ)
-     - 31.30
+     - 35.28
      - 5.18
-     - 25.20
+     - 28.44
      - 4.85
    * - CI to CO_N cell_rise (ps)
-     - 224.5
+     - 160.1
      - 109.8
-     - 332.2
+     - 212.5
      - 146.9
    * - CI to CO_N cell_fall (ps)
-     - 118.9
+     - 91.0
      - 80.9
-     - 193.7
+     - 128.8
      - 151.8
    * - CI to CO_N rise_transition (ps)
-     - 214.1
+     - 136.6
      - 70.5
-     - 330.4
+     - 193.9
      - 104.8
    * - CI to CO_N fall_transition (ps)
-     - 94.5
+     - 69.3
      - 52.8
-     - 164.8
+     - 99.7
      - 106.3
    * - CI to CO_N rise plus fall energy (fJ)
-     - 31.75
+     - 30.95
      - 8.66
-     - 25.56
+     - 25.13
      - 7.39
    * - leakage (pW)
-     - 6.63
+     - 6.34
      - 6.40
-     - 10.51
+     - 13.37
      - 6962.90
    * - area (um2)
+     - 11.261
      - 12.512
-     - 12.512
-     - 12.512
+     - 11.261
      - 12.512
    * - A capacitance (fF)
-     - 2.904
+     - 3.521
      - 6.692
-     - 2.837
+     - 3.430
      - 6.727
    * - CI capacitance (fF)
-     - 3.481
+     - 3.413
      - 6.663
-     - 3.386
+     - 3.328
      - 6.709
 
-The tables of sip_incb_1 are the output of the same ``make datasheet`` run. Its S and CO are set beside xnor2_1 and nor2b_1, which give the same functions, and S also beside the SUM of ha_1, which is its complement. ha_1 has no output for A & !CI_N.
-
-Beside xnor2_1 and nor2b_1, sip_incb_1 takes 1.0 to 3.2 times the delay, the larger ratios on the rising edges: S rises through two 0.42 um pFETs in series, and CO waits for S (CO = !(CI_N | S), see the section on sip_incb_1), so a falling CI_N reaches CO through two stages in 478 ps at tt. Its inputs load 0.45 (A) and 0.75 (CI_N) times the kit's pins.
+sip_incb_1's S and CO are set beside xnor2_1 and nor2b_1, which give the same functions, and S also beside the SUM of ha_1, which is its complement. ha_1 has no output for A & !CI_N. Beside xnor2_1 and nor2b_1, sip_incb_1 takes 1.1 to 2.0 times the delay at both corners, the larger ratios on the arcs from A, which pass the inverter, the NOR2 and the AOI21; the carry arc from CI_N to CO takes 1.1 to 1.4 times nor2b_1's at 5 fF. Its inputs load 0.28 to 0.53 times the kit's pins.
 
 Beside sky130_fd_sc_hd__xnor2_1 (S) with nor2b_1 (CO):
 
@@ -898,124 +896,124 @@ Beside sky130_fd_sc_hd__xnor2_1 (S) with nor2b_1 (CO):
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 416.6
+     - 418.1
      - 208.9
-     - 669.8
+     - 648.3
      - 318.3
    * - A to S cell_fall (ps)
-     - 217.2
+     - 272.1
      - 167.5
-     - 341.6
+     - 437.6
      - 263.7
    * - A to S rise_transition (ps)
-     - 453.0
+     - 232.6
      - 163.1
-     - 736.0
+     - 342.5
      - 266.0
    * - A to S fall_transition (ps)
-     - 98.8
+     - 90.9
      - 62.5
-     - 174.1
+     - 161.7
      - 125.3
    * - A to S rise plus fall energy (fJ)
-     - 20.32
+     - 34.23
      - 25.37
-     - 16.30
+     - 27.51
      - 20.75
    * - CI_N to S cell_rise (ps)
-     - 375.3
+     - 262.7
      - 190.3
-     - 604.6
+     - 397.5
      - 288.7
    * - CI_N to S cell_fall (ps)
-     - 246.2
+     - 199.0
      - 163.6
-     - 390.5
+     - 293.4
      - 252.4
    * - CI_N to S rise_transition (ps)
-     - 440.0
+     - 232.4
      - 162.9
-     - 715.0
+     - 342.6
      - 266.0
    * - CI_N to S fall_transition (ps)
-     - 102.1
+     - 88.1
      - 62.0
-     - 179.2
+     - 151.1
      - 126.7
    * - CI_N to S rise plus fall energy (fJ)
-     - 24.31
+     - 15.87
      - 24.91
-     - 19.70
+     - 13.16
      - 20.31
    * - A to CO cell_rise (ps)
-     - 357.9
+     - 249.2
      - 170.8
-     - 606.0
+     - 365.2
      - 286.2
    * - A to CO cell_fall (ps)
-     - 343.0
+     - 265.2
      - 170.4
-     - 571.7
+     - 414.2
      - 304.6
    * - A to CO rise_transition (ps)
-     - 317.0
+     - 192.5
      - 123.5
-     - 521.2
+     - 275.9
      - 207.0
    * - A to CO fall_transition (ps)
-     - 79.3
+     - 82.0
      - 42.7
-     - 131.1
+     - 135.2
      - 83.1
    * - A to CO rise plus fall energy (fJ)
-     - 21.73
+     - 41.05
      - 8.83
-     - 17.43
+     - 33.04
      - 7.83
    * - CI_N to CO cell_rise (ps)
-     - 478.3
+     - 194.7
      - 160.1
-     - 788.1
+     - 265.6
      - 246.4
    * - CI_N to CO cell_fall (ps)
-     - 81.9
+     - 97.3
      - 71.2
-     - 116.5
+     - 139.2
      - 112.8
    * - CI_N to CO rise_transition (ps)
-     - 317.2
+     - 192.1
      - 124.0
-     - 521.3
+     - 275.6
      - 207.5
    * - CI_N to CO fall_transition (ps)
-     - 58.6
+     - 65.5
      - 48.3
-     - 79.5
+     - 96.9
      - 68.1
    * - CI_N to CO rise plus fall energy (fJ)
-     - 31.65
+     - 22.42
      - 10.43
-     - 25.73
+     - 18.43
      - 8.96
    * - leakage (pW)
-     - 7.27
+     - 4.24
      - 4.25
-     - 7.82
+     - 9.40
      - 6958.35
    * - area (um2)
-     - 13.763
+     - 11.261
      - 15.014
-     - 13.763
+     - 11.261
      - 15.014
    * - A capacitance (fF)
-     - 2.734
+     - 1.704
      - 5.998
-     - 2.656
+     - 1.658
      - 5.853
    * - CI_N capacitance (fF)
-     - 5.182
+     - 3.661
      - 6.929
-     - 5.055
+     - 3.608
      - 6.824
 
 Beside sky130_fd_sc_hd__ha_1 (its SUM is the complement of S):
@@ -1029,74 +1027,74 @@ Beside sky130_fd_sc_hd__ha_1 (its SUM is the complement of S):
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 416.6
+     - 418.1
      - 329.7
-     - 669.8
+     - 648.3
      - 685.2
    * - A to S cell_fall (ps)
-     - 217.2
+     - 272.1
      - 319.0
-     - 341.6
+     - 437.6
      - 600.7
    * - A to S rise_transition (ps)
-     - 453.0
+     - 232.6
      - 64.0
-     - 736.0
+     - 342.5
      - 129.2
    * - A to S fall_transition (ps)
-     - 98.8
+     - 90.9
      - 60.0
-     - 174.1
+     - 161.7
      - 102.0
    * - A to S rise plus fall energy (fJ)
-     - 20.32
+     - 34.23
      - 13.95
-     - 16.30
+     - 27.51
      - 9.13
    * - CI_N to S cell_rise (ps)
-     - 375.3
+     - 262.7
      - 311.3
-     - 604.6
+     - 397.5
      - 647.6
    * - CI_N to S cell_fall (ps)
-     - 246.2
+     - 199.0
      - 314.7
-     - 390.5
+     - 293.4
      - 593.6
    * - CI_N to S rise_transition (ps)
-     - 440.0
+     - 232.4
      - 64.3
-     - 715.0
+     - 342.6
      - 129.6
    * - CI_N to S fall_transition (ps)
-     - 102.1
+     - 88.1
      - 61.1
-     - 179.2
+     - 151.1
      - 104.2
    * - CI_N to S rise plus fall energy (fJ)
-     - 24.31
+     - 15.87
      - 14.04
-     - 19.70
+     - 13.16
      - 9.15
    * - leakage (pW)
-     - 7.27
+     - 4.24
      - 7.81
-     - 7.82
+     - 9.40
      - 9258.79
    * - area (um2)
-     - 13.763
+     - 11.261
      - 12.512
-     - 13.763
+     - 11.261
      - 12.512
    * - A capacitance (fF)
-     - 2.734
+     - 1.704
      - 3.026
-     - 2.656
+     - 1.658
      - 2.904
    * - CI_N capacitance (fF)
-     - 5.182
+     - 3.661
      - 2.838
-     - 5.055
+     - 3.608
      - 2.742
 
 The kit's ss_100C_1v60 Liberty gives about a thousand times the leakage of its tt_025C_1v80 Liberty, while the same ngspice models give pW at both corners for the cells here. A single ngspice run of the kit's own maj3_1 and inv_1 netlists from ``libs.ref/sky130_fd_sc_hd/spice`` with these models at ss_100C_1v60 and a gmin of 1e-15 S (2026-12-20, outside ``make``) gave 5.8 and 7.9 pW in two input states, against 7.7 nW in the kit's Liberty. The leakage comparison at ss is therefore one of models, not of cells.
@@ -2192,24 +2190,29 @@ One even row of the incrementer. S = A ^ CI and CO_N = !(A & CI). The carry ente
      - Direction
      - Gate width (um)
      - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+     - Other mcon sites outside the band
    * - A
      - input
-     - 1.68
+     - 1.91
      -
+     - x 0.41 at y = 0.85 and 1.87 um
    * - CI
      - input
-     - 1.68
-     - 4.135 to 4.25, 4.135 to 4.25
+     - 2.12
+     - 0.89, 0.89
+     -
    * - S
      - output
      -
      -
+     - x 3.80 to 3.96 at y = 0.51, 0.85, 1.87 and 2.21 um (met1 track 3.91)
    * - CO_N
      - output
      -
-     - 2.98 and 3.795, 3.40 to 3.795
+     - 1.23, 1.23
+     - also at y = 0.51 and 2.21 um
 
-The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives X = !((A | CI) & CO_N), which is the exclusive nor of A and CI, and an inverter gives S. The NAND2 has A next to CO_N and CI next to VGND, and the OAI21's pull-up has A next to X and CI next to VPWR. CI, the late input of the carry chain, is thus on the device of the NAND2 that is slower to act (its edge must also move the inner node pd_nand); it is there because the arrangement below needs the NAND2's CI gate at the right edge, where its chain pin is. This is the netlist of sky130_fd_sc_hd__ha_1 without the inverter that gives its COUT. The order of the devices along the diffusion is the one of ha_1 too (the inverter, then the OAI21 as CO_N, A, CI, then the NAND2 as A, CI), which has two breaks in the nFET diffusion and none in the pFET diffusion. The drawing is this project's own; signoff's ``original`` check compares it with every kit cell.
+The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives xnor = !((A | CI) & CO_N), the exclusive nor of A and CI, and an inverter gives S. CI, the late input of the carry chain, drives the NAND2's nFET next to CO_N, so that a rising CI does not have to move the inner node pd_nand as well. This is the netlist of sky130_fd_sc_hd__ha_1 without the inverter that gives its COUT.
 
 .. list-table::
    :header-rows: 1
@@ -2221,24 +2224,24 @@ The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives X = !((A | CI) &
      - Drain, gate, source
    * - M1
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
-     - CO_N, A, pd_nand
+     - CO_N, CI, pd_nand
    * - M2
      - nfet_01v8
-     - 0.42
+     - 0.65
      - 0.15
-     - pd_nand, CI, VGND
+     - pd_nand, A, VGND
    * - M3
      - pfet_01v8_hvt
      - 0.42
      - 0.15
-     - CO_N, A, VPWR
+     - VPWR, A, CO_N
    * - M4
      - pfet_01v8_hvt
-     - 0.42
+     - 0.63
      - 0.15
-     - CO_N, CI, VPWR
+     - VPWR, CI, CO_N
    * - M5
      - nfet_01v8
      - 0.42
@@ -2258,17 +2261,17 @@ The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives X = !((A | CI) &
      - pfet_01v8_hvt
      - 0.42
      - 0.15
-     - xnor, CO_N, VPWR
+     - VPWR, CO_N, xnor
    * - M9
      - pfet_01v8_hvt
      - 0.42
      - 0.15
-     - xnor, A, pu_oai
+     - pu_oai, A, xnor
    * - M10
      - pfet_01v8_hvt
      - 0.42
      - 0.15
-     - pu_oai, CI, VPWR
+     - VPWR, CI, pu_oai
    * - M11
      - nfet_01v8
      - 0.65
@@ -2278,11 +2281,80 @@ The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives X = !((A | CI) &
      - pfet_01v8_hvt
      - 1.00
      - 0.15
-     - S, xnor, VPWR
+     - VPWR, xnor, S
 
-The pFETs of the NAND2 and OAI21 are 0.42 um wide and sit at the top of the row (2.065 to 2.485 um), which leaves a band of about 1.4 um between the diffusions for four li1 tracks and polycontacts at three heights. Signal wiring is li1 alone, and li1 is one layer, so a net that joins an nFET drain to a pFET drain cuts the band from bottom to top, and no other li1 net can pass it. Here those nets are xnor, CO_N and S. CO_N leaves the NAND2 on a run under A and CI to the CO_N gate of the OAI21, and loops round the polycontact of the NAND2's CI gate, at the right, to reach the NAND2's pFET drains. The pull-down node pd_oai joins its two contacts over the VGND contact between them.
 
-The devices fit in nine sites (4.14 um). The tenth holds the chain pin of CI. CI must cover y = 0.85 um and y = 1.87 um on one li1 piece, and in this arrangement no li1 path from the CI gates reaches both heights without crossing the CO_N run below them or the loop of CO_N to the right. The CI pin is therefore a li1 wall of its own at the right edge (x = 4.05 to 4.335 um), joined to the NAND2's CI gate by a poly stub that passes under the CO_N loop. Its polycontact sits 0.28 um from the cell edge, because the kit draws npc across its cells to their edges and npc.2 asks 0.27 um between npc shapes of abutting cells. The li1 wiring level and npc.2 took the tenth site. A search outside the project, over the device orders with one diffusion break (eight sites) and a coarse model of the li1 tracks, found no arrangement that wires both chain pins; the model is not exact, so that is no proof that none exists.
+Sizing
+~~~~~~
+
+CO_N drives the next row's CI_N of sip_incb_1 (3.66 fF in its Liberty) and one row of track, about 4.2 fF, and the carry's two edges alternate from row to row. A carry rising at sip_inc_1's CI falls through its two series nFETs and rises at sip_incb_1's CO through that cell's two series 1.0 um pFETs; a falling carry rises through sip_inc_1's one CI pFET and falls through sip_incb_1's one CI_N nFET. With both 0.65 um NAND2 nFETs (12.2 kOhm at tt) and the 25.5 kOhm of sip_incb_1's pull-up, the first pair of rows takes 37.7 kOhm of drive. The CI pFET sets the second. At 0.42 um (with sip_incb_1's 0.42 um CI_N nFET, 39.9 kOhm) the falling edge was the slower one: in a run of ``make carry`` on the cell drawn with it (2026-12-20, 9ff395e), the 16-bit chain took 2385 ps falling against 2009 ps rising at tt. A second run of the same bench with only that device set to 0.63 um in the extracted netlist gave 1882 and 2066 ps, and the cell was drawn so (29.7 kOhm). A wider pFET would speed the falling edge further but load every row's carry with more gate while the rising edge, which no single-finger pFET can shorten, stays the slower. The OAI21 (0.42 um) and the inverter (0.65 and 1.0 um, as in ha_1) are off the carry path.
+
+``sipitch effort sip_inc_1 sip_incb_1``, run on 2026-12-20 in the working tree with the cells of commit 48f4947, gives at tt (τ = 18.6 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Output
+     - Cin (fF)
+     - g rise
+     - g fall
+   * - A
+     - CO_N
+     - 2.12
+     - 3.47
+     - 1.39
+   * - CI
+     - CO_N
+     - 2.36
+     - 2.57
+     - 1.55
+   * - A
+     - S
+     - 2.12
+     - 3.47
+     - 6.94
+   * - CI
+     - S
+     - 2.36
+     - 2.57
+     - 7.70
+
+CO_N carries 1.57 fF of its own at tt (p = 2.57 rising and 1.03 falling, from the worst arc of A). g and p for S are those of the stage that each pin switches first, the NAND2 or the OAI21. At 4.2 fF and 0.122 ns, from the committed Liberty (``sipitch datasheet sip_inc_1 --load 0.0042`` on the Liberty of 48f4947, 2026-12-20), the prediction, and ha_1's COUT and nand2_1's Y from the kit's Liberty (COUT is the true carry, so its fall stands beside the rise of CO_N):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI to CO_N
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - ha_1 tt (ps)
+     - nand2_1 tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+   * - CI rising, CO_N falling
+     - 86.3
+     - 81.9
+     - 167.1
+     - 76.3
+     - 121.6
+     - 126.1
+   * - CI falling, CO_N rising
+     - 150.5
+     - 135.9
+     - 215.2
+     - 104.8
+     - 198.5
+     - 184.9
+
+Layout
+~~~~~~
+
+Nine sites (4.14 um), one fewer than the landed cell and ha_1. The gate columns are A and CI (the NAND2), CI, A and CO_N (the OAI21) and xnor (the inverter), with two breaks in the nFET diffusion and none in the pFET diffusion: nFETs [VGND] M2 [pd_nand] M1 [CO_N], [pd_oai] M7 [VGND] M6 [pd_oai] M5 [xnor], [VGND] M11 [S]; pFETs [VPWR] M3 [CO_N] M4 [VPWR] M10 [pu_oai] M9 [xnor] M8 [VPWR] M12 [S]. The two CI gates are joined by a poly bridge across the first nFET break, under the CO_N riser, and xnor reaches the inverter through a poly arm into the second. The CI pFET's gate sits 0.055 um right of its nFET's, so that its wider diffusion keeps 0.075 um from the A gate (poly.7 with poly.4).
+
+One connection uses met1 in the band: the two A gates (x 0.265 to 2.425 um, y 1.12 to 1.35 um). CO_N's li1 joins its nFET drain to its pFET drain through a riser between the A gates, and CI's pin column also sits between them, so li1 cannot join A, and poly cannot pass the two CI gates. The band met1 took the place of the landed cell's li1 wall for CI, which had cost the tenth site. Magic's ``lef write`` puts the strip into PIN A. A now has mcon sites at both jog heights outside the band, which the landed cell lacked (design review finding 13).
+
+The CI pFET's VPWR contact is a single contact about 0.55 um of 0.42 um diffusion from its gate; the extraction is capacitance only, so that source resistance is not in the figures. ``cells/sip_inc_1/draw.py`` writes the layout.
 
 sip_incb_1
 ----------
@@ -2296,24 +2368,29 @@ One odd row of the incrementer. S = A ^ !CI_N and CO = A & !CI_N. The carry ente
      - Direction
      - Gate width (um)
      - Chain sites (x at y = 0.85 um, x at y = 1.87 um)
+     - Other mcon sites outside the band
    * - A
      - input
-     - 1.68
+     - 0.84
      -
+     - x 0.60 to 0.74 at y = 0.85 um
    * - CI_N
      - input
-     - 2.52
-     - 4.59 to 4.705, 4.59 to 4.705
+     - 2.47
+     - 1.76 and 3.065, 1.76
+     -
    * - S
      - output
      -
      -
+     - x 3.405 at y = 0.51 um, x 3.955 at y = 0.85 and 1.87 um, x 3.825 to 3.955 at y = 2.21 um
    * - CO
      - output
      -
-     - 0.17 to 0.68, 0.17 to 0.26
+     - 1.42, 1.42 and 2.10
+     - also at y = 0.51 and 2.21 um
 
-The circuit has 14 devices in three gates: a NAND2 gives nand = !(A & CI_N), an OAI21 gives S = !((A | CI_N) & nand), which is the exclusive nor of A and CI_N, and a NOR2 gives CO = !(CI_N | S). The last holds because S equals !A whenever CI_N is low. The NAND2 and OAI21 are those of sip_inc_1 with CI_N in the place of CI, and the NOR2 stands where sip_inc_1 has its output inverter. The order along the diffusion is the NOR2 (S, CI_N), the OAI21 (nand, CI_N, A) and the NAND2 (A, CI_N), with a break in the nFET diffusion between the gates.
+The carry passes one gate: CO = !(a_n | CI_N), a NOR2 of CI_N and a_n = !A from an inverter, with CI_N on the pFET next to the output. S = !((a_n & CI_N) | CO) is an AOI21 that reads CO, so S is off the carry path. (With CO = !a_n & !CI_N, S is high exactly when a_n equals CI_N, which is A ^ !CI_N.) The cell has twelve devices against the fourteen of the landed form, whose carry passed a NAND2, an OAI21 and a NOR2.
 
 .. list-table::
    :header-rows: 1
@@ -2327,73 +2404,149 @@ The circuit has 14 devices in three gates: a NAND2 gives nand = !(A & CI_N), an 
      - nfet_01v8
      - 0.42
      - 0.15
-     - CO, S, VGND
+     - a_n, A, VGND
    * - M2
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - a_n, A, VPWR
+   * - M3
      - nfet_01v8
      - 0.42
      - 0.15
      - CO, CI_N, VGND
-   * - M3
-     - pfet_01v8_hvt
-     - 0.42
-     - 0.15
-     - pu_nor, CI_N, VPWR
    * - M4
-     - pfet_01v8_hvt
+     - nfet_01v8
      - 0.42
      - 0.15
-     - CO, S, pu_nor
+     - CO, a_n, VGND
    * - M5
-     - nfet_01v8
-     - 0.42
+     - pfet_01v8_hvt
+     - 1.00
      - 0.15
-     - S, nand, pd_oai
+     - CO, CI_N, pu_nor
    * - M6
-     - nfet_01v8
-     - 0.42
+     - pfet_01v8_hvt
+     - 1.00
      - 0.15
-     - pd_oai, A, VGND
+     - pu_nor, a_n, VPWR
    * - M7
      - nfet_01v8
      - 0.42
      - 0.15
-     - pd_oai, CI_N, VGND
+     - S, CI_N, pd_aoi
    * - M8
-     - pfet_01v8_hvt
+     - nfet_01v8
      - 0.42
      - 0.15
-     - S, nand, VPWR
+     - pd_aoi, a_n, VGND
    * - M9
-     - pfet_01v8_hvt
+     - nfet_01v8
      - 0.42
      - 0.15
-     - S, CI_N, pu_oai
+     - S, CO, VGND
    * - M10
      - pfet_01v8_hvt
-     - 0.42
+     - 0.63
      - 0.15
-     - pu_oai, A, VPWR
+     - S, CO, pu_aoi
    * - M11
-     - nfet_01v8
-     - 0.42
+     - pfet_01v8_hvt
+     - 0.63
      - 0.15
-     - nand, A, pd_nand
+     - pu_aoi, CI_N, VPWR
    * - M12
-     - nfet_01v8
-     - 0.42
-     - 0.15
-     - pd_nand, CI_N, VGND
-   * - M13
      - pfet_01v8_hvt
-     - 0.42
+     - 0.63
      - 0.15
-     - nand, A, VPWR
-   * - M14
-     - pfet_01v8_hvt
-     - 0.42
-     - 0.15
-     - nand, CI_N, VPWR
+     - pu_aoi, a_n, VPWR
 
-CO is a wall at the left edge that joins the NOR2's drains. S joins its drains over the NOR2's CI_N column, and CI_N crosses under it on a poly stub to a polycontact on the right. The A gates of the OAI21 and the NAND2 share one poly bridge, which carries the A pin. nand runs from the NAND2 to the OAI21 and loops round the polycontact of the NAND2's CI_N gate as CO_N does in sip_inc_1. The CI_N pin is a li1 wall of its own at the right edge (x = 4.505 to 4.79 um), joined to the NAND2's CI_N gate by a poly stub under the nand loop, as in sip_inc_1.
 
-The planned twelve-device form (an inverter giving A_N, a NOR2 giving CO = !(A_N | CI_N) and an AOI21 giving S) would keep the carry to one stage. Its arrangements were worked on paper and each needed one more crossing of a strap or one more li1 track in the band than the row holds: the inverter's output joins an nFET drain to a pFET drain and cuts the band, and A_N must reach a gate of the NOR2 and one of the AOI21 while CI_N needs its pin at both heights. The 14-device form draws, at the cost of a second stage in the carry (478 ps from a falling CI_N to CO at tt and 5 fF, against 225 ps from CI to CO_N in sip_inc_1) and of 0.46 um over sip_inc_1. Without its CI_N wall the devices would fit in 4.54 um, and the wall and the npc spacing to the cell edge (npc.2) take the rest of the eleventh site.
+Sizing
+~~~~~~
+
+CO drives the next row's CI of sip_inc_1 (3.41 fF in its Liberty), one row of track and its own AOI21's CO gate, which the model counts inside the cell: about 3.9 fF outside it. The NOR2's pFETs are the widest single-finger devices (1.0 um) because a falling CI_N makes CO rise through both in series, the slower edge of the chain, and its CI_N nFET stays at 0.42 um because the other edge is a single device and the two edges of a pair of rows balance (see sip_inc_1). The inverter and the AOI21 are off the carry path. The AOI21's pFETs, a two-high stack towards S, are 0.63 um, between the 0.42 um of the landed cell and the 1.0 um of the NOR2, because S leaves the stack.
+
+``sipitch effort`` (the run named under sip_inc_1) gives CI_N 2.74 fF of gate at tt with g = 3.77 rising and 1.39 falling to CO, A 0.93 fF (the inverter), and 1.81 fF of CO's own. At 3.9 fF and 0.122 ns (``sipitch datasheet sip_incb_1 --load 0.0039`` on the Liberty of 48f4947, 2026-12-20) beside nor2b_1 from the kit's Liberty, which gives the same function:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI_N to CO
+     - Liberty tt (ps)
+     - predicted tt (ps)
+     - nor2b_1 tt (ps)
+     - Liberty ss (ps)
+     - predicted ss (ps)
+     - nor2b_1 ss (ps)
+   * - CI_N rising, CO falling
+     - 90.6
+     - 65.0
+     - 66.0
+     - 129.5
+     - 100.2
+     - 105.8
+   * - CI_N falling, CO rising
+     - 177.5
+     - 175.6
+     - 145.9
+     - 240.6
+     - 239.0
+     - 222.2
+
+nor2b_1 has 0.65 um nFETs and no gate of its own on Y, so it takes 0.73 to 0.92 times the delay here; sip_incb_1 trades that for the area of one cell and an S that does not wait for the carry.
+
+Layout
+~~~~~~
+
+Nine sites (4.14 um), two fewer than the landed cell and one fewer than ha_1. The gate columns are A (the inverter), a_n and CI_N (the NOR2), and a_n, CI_N and CO (the AOI21). The nFETs share one strip, [a_n] M1 [VGND] M4 [CO] M3 [VGND] M8 [pd_aoi] M7 [S] M9 [VGND]. The pFETs take two, [a_n] M2 [VPWR] M6 [pu_nor] M5 [CO] and [pu_aoi] M12 [VPWR] M11 [pu_aoi] M10 [S], and pu_aoi joins its two ends in li1 over the VPWR contact between them. The NOR2's a_n and CI_N gates sit 0.53 um apart so that CO can climb between their gate contacts.
+
+One connection uses met1 in the band: a_n, from the inverter's drain at the left edge to the AOI21's a_n gate (x 0.115 to 2.84 um, y 1.12 to 1.35 um). The NOR2's CO joins its nFET drain to its pFET drain across the full height of the cell, and CI_N runs under the gate contacts from the NOR2's CI_N gate to the AOI21's, so li1 cannot pass, and poly cannot cross the NOR2's CI_N column. a_n reaches the NOR2's gate in li1. a_n is an inner net, so Magic's ``lef write`` puts the strip into OBS. The devices alone fit in eight sites; the ninth is li1 room.
+
+A has one mcon site outside the band, at y = 0.85 um; the 1.87 um track is closed by a_n's li1. In FS rows the output jog lies on that track, so a chain track left of x = 0.60 um would cover it, and the tiler must keep the chain track on the right (as sip_inc_1's CI is). ``cells/sip_incb_1/draw.py`` writes the layout.
+
+Carry chain of the incrementer
+------------------------------
+
+``make carry`` (outside CI) runs ``benches/carry_inc16.sp``, 16 rows of the extracted sip_inc_1 and sip_incb_1 alternating from bit 0, every A high and each S loaded by 2 fF, the first CI driven by an extracted sky130_fd_sc_hd__buf_1 from a ramp of 0.122 ns and the last CO loaded by one more sip_inc_1; and ``benches/carry_ha16.sp``, the same with 16 sky130_fd_sc_hd__ha_1 chained COUT to B. The delay runs from the 50% point of the input at buf_1 to that of the last carry. The prediction adds R times C of each stage from ``sipitch effort`` through buf_1 and the 16 bits, with a step input. The run of 2026-12-20 in the working tree with the cells of 48f4947 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Corner
+     - Input rising (ps)
+     - predicted (ps)
+     - Input falling (ps)
+     - predicted (ps)
+     - Slower over faster
+   * - incrementer
+     - tt_025C_1v80
+     - 2067.8
+     - 1984.4
+     - 1888.4
+     - 1573.4
+     - 1.10
+   * - ha_1
+     - tt_025C_1v80
+     - 2431.6
+     - 2259.9
+     - 2978.9
+     - 2663.4
+     - 1.23
+   * - incrementer
+     - ss_100C_1v60
+     - 3230.1
+     - 2749.3
+     - 2995.4
+     - 2177.1
+     - 1.08
+   * - ha_1
+     - ss_100C_1v60
+     - 4087.7
+     - 3251.2
+     - 4916.1
+     - 3604.2
+     - 1.20
+
+The incrementer's slower edge is 0.69 times ha_1's slower edge at tt and 0.66 times at ss, within the aim of 0.7 (one inverting gate a bit against ha_1's two), and its two edges lie within 1.10 and 1.08 of each other, within the aim of 1.3. Edge for edge the rising input takes 0.85 and 0.79 times ha_1's, and the falling input 0.63 and 0.61 times. With the landed cells the same bench gave 4849 ps rising and 2444 ps falling at tt (a run of 2026-12-20 on dac38e1), 1.99 and 0.82 times ha_1's. The prediction is 0.85 to 0.96 times the measurement on the rising input and 0.73 to 0.83 times on the falling one, and 0.73 to 0.93 times for ha_1.

@@ -109,9 +109,9 @@ Two cells showed that li1 and poly alone cost area and speed, so the plan lets a
      - Some pins could be reached only inside the band (REQ of sip_prio_1, and A of sip_maj3i_1 as drawn before the calibration), and the chain jogs can wall them off when the chain track sits on the far side.
      - medium
      - Every signal pin keeps an mcon site on a track outside the band. Until each cell does, the tiler places the chain track on the side where no jog passes over a band-only pin, and checks it.
-     - The redrawn sip_maj3i_1 and sip_prio_1 and the new cells give every input a site on y = 0.85 or 1.87 um (their sections in ``doc/cells.rst``). ``make chain`` checks every signal pin of every drawn cell for such a site, with tests of a pin one unit short of a site, a pin only inside the band and a missing pin. A of sip_inc_1 and sip_incb_1 fail it and are pending until their redraw. The redrawn sip_prio_1 gives REQ sites at both jog heights, and sip_priob_1 was drawn with them. The tiler test is not built yet (``tiler`` is pending).
+     - The redrawn sip_maj3i_1 and sip_prio_1 and the new cells give every input a site on y = 0.85 or 1.87 um (their sections in ``doc/cells.rst``). ``make chain`` checks every signal pin of every drawn cell for such a site, with tests of a pin one unit short of a site, a pin only inside the band and a missing pin. Every signal pin of every drawn cell passes it since the redraws of sip_prio_1 and the incrementer pair. The redrawn sip_prio_1 gives REQ sites at both jog heights. The tiler test is not built yet (``tiler`` is pending).
    * - 13
      - A of sip_inc_1 (li1 y = 1.53 to 1.825 um) and of sip_incb_1 (1.655 to 1.825 um) has no mcon site on the met1 track grid. Its pad reaches within 0.07 um of the 1.87 um strap in N rows and overlaps the 0.85 um strap in FS rows of sip_incb_1.
      - medium
      - A's li1 covers a track outside the band in both cells, in the redraw of the incrementer pair.
-     - The pin-site check of ``make chain`` (finding 12) finds both pins, which stand in ``signoff/pending`` (``pin_site:sip_inc_1:A``, ``pin_site:sip_incb_1:A``). The redraw of the incrementer pair is not built yet.
+     - The redraw of the incrementer pair gives A an mcon site at both jog heights in sip_inc_1 and at y = 0.85 um in sip_incb_1, and the pin-site check of ``make chain`` (finding 12) passes on both cells.

@@ -37,8 +37,8 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 | sip_priob_1 | GRANT = REQ&KILL_IN_N, KILL_OUT = REQ\|!KILL_IN_N | sized by logical effort, drawn in eight sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_cbuf_2 | Y = !A, inverting carry repeater | drawn in three sites (the width of inv_2), characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_cbuf_4 | Y = !A, twice the drive of sip_cbuf_2 | drawn in five sites (the width of inv_4), characterised at tt_025C_1v80 and ss_100C_1v60 |
-| sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
-| sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, NAND2, OAI21 and NOR2 | drawn, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | sized by logical effort, drawn in nine sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, inverter, NOR2 (the carry) and AOI21 | sized by logical effort, drawn in nine sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 
 Every cell of the plan's first set is drawn. The datapaths are not built yet, and each has a row in `signoff/pending`.
 
@@ -59,6 +59,7 @@ Every cell of the plan's first set is drawn. The datapaths are not built yet, an
 | the routed block: cells, core area, wire length and slack | `doc/block.rst`; the flow's reports in `build/block/flow/reports/` |
 | input capacitance, logical effort and parasitic delay of each cell, from the calibration and the extracted netlists | `make effort` (`sipitch effort`) |
 | 31-stage rings of sip_maj3i_1 and of maj3_1 with inv_1 at both corners, beside the logical-effort prediction | `make ring` (`sipitch ring`, benches in `benches/`), outside CI; the figures are in `doc/cells.rst` |
+| 16-bit carry chains of the incrementer pair and of ha_1 at both corners, beside the prediction | `make carry` (`sipitch carry`, benches in `benches/`), outside CI; the figures are in `doc/cells.rst` |
 | the design review and what covers each finding | `doc/design_review.rst` |
 | CI stage times | `doc/ci.rst` |
 | the datapath rules for the tiler | `doc/datapath.rst` |
@@ -67,4 +68,4 @@ Every cell of the plan's first set is drawn. The datapaths are not built yet, an
 
 The comparison with synthesised sky130_fd_sc_hd datapaths (`make compare`) and the exhaustive 8-bit adder proof (`make proof`) are planned to run outside CI. Neither is built yet.
 
-`make chain` runs the project's own check of the chain rule and of the pin sites (every signal pin keeps an mcon site on a met1 track outside the band) on every drawn cell. `make test` runs both on the committed cells, where the pins listed in `signoff/pending` are known misses.
+`make chain` runs the project's own check of the chain rule and of the pin sites (every signal pin keeps an mcon site on a met1 track outside the band) on every drawn cell. `make test` runs both on the committed cells.
