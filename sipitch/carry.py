@@ -1,6 +1,5 @@
 import dataclasses
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import calibrate, characterise, effort, kit, ngspice, ring
@@ -253,22 +252,6 @@ def predictions(corners, extracted, calibration, work):
     return found
 
 
-def measure(decks, work, jobs):
-    """{edge: ps} of each chain at each corner, or the reason it has none"""
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {
-            (name, corner): pool.submit(simulate, text, corner, Path(work) / corner / name)
-            for (name, corner), text in decks.items()
-        }
-        results = {}
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except RuntimeError as error:
-                results[key] = error
-    return results
-
-
 def table(results, corners, predicted):
     header = (
         f"{'chain':<8}{'corner':<16}{'input':<7}{'delay (ps)':>12}{'predicted (ps)':>16}"
@@ -307,7 +290,7 @@ def run(corners, benches, extracted, work, jobs, calibration="build/calibration.
     except RuntimeError as error:
         print(f"sipitch carry: {error}")
         return 1
-    results = measure(decks, work, jobs)
+    results = ring.measure(decks, work, jobs, simulate)
     print(table(results, corners, predicted))
     failed = [(key, error) for key, error in results.items() if isinstance(error, Exception)]
     for (name, corner), error in failed:

@@ -172,8 +172,8 @@ def predictions(corners, extracted, calibration, work):
     return found
 
 
-def measure(decks, work, jobs):
-    """the period in ps of each ring at each corner, or the reason it has none"""
+def measure(decks, work, jobs, simulate=simulate):
+    """the result of simulate (here the period in ps) for each deck, or the reason it has none"""
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {
             (name, corner): pool.submit(simulate, text, corner, Path(work) / corner / name)
