@@ -36,5 +36,6 @@ def test_signoff_library_lists_the_drawn_cells():
 
 
 def test_every_drawn_cell_is_in_the_table():
-    folders = {path.name for path in (ROOT / "cells").iterdir() if path.is_dir()}
+    # the draw scripts import cells/celldraw.py, which leaves a __pycache__ beside the cells
+    folders = {path.name for path in (ROOT / "cells").iterdir() if path.is_dir()} - {"__pycache__"}
     assert folders <= set(CELLS)

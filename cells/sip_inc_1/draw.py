@@ -1,21 +1,19 @@
 # generates sip_inc_1.mag beside this file: edit the script, not the layout
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parents[1]))
+from celldraw import GATE_LENGTH, N_BOTTOM, POLY_BOTTOM, POLY_TOP, P_TOP, Cell
 
 NAME = "sip_inc_1"
 WIDTH = 828
-HEIGHT = 544
 
 # magic units of 5 nm, y up from the bottom of the row
-N_BOTTOM = 47
 N_NARROW_TOP = 131
 N_WIDE_TOP = 177
-P_TOP = 497
 P_NARROW_BOTTOM = 413
 P_NAND_CI_BOTTOM = 371
 P_WIDE_BOTTOM = 297
-POLY_BOTTOM = 21
-POLY_TOP = 523
-GATE_LENGTH = 30
 POLY_JOG = 232
 
 # gate columns, left to right: nfet left x, pfet left x, wide nfet, pfet bottom
@@ -47,9 +45,6 @@ POLYCONT = [(65, 215), (161, 215), (439, 215), (523, 329), (607, 215)]
 BRIDGES = [(193, 199, 357, 265), (651, 199, 719, 265)]
 
 LOCALI = [
-    # rails
-    (0, -17, WIDTH, 17),
-    (0, 527, WIDTH, 561),
     # vgnd and vpwr
     (35, -17, 69, 109),
     (397, -17, 431, 109),
@@ -94,22 +89,7 @@ LABELS = [
     ("locali", (229, 153, 263, 187), "CO_N", "port 4 nsew signal output"),
     ("locali", (591, 289, 625, 323), "xnor", None),
     ("locali", (313, 143, 347, 177), "pd_oai", None),
-    ("nwell", (29, 527, 63, 561), "VPB", "port 7 nsew power bidirectional"),
-    ("pwell", (29, -17, 63, 17), "VNB", "port 8 nsew ground bidirectional"),
-    ("metal1", (29, -17, 63, 17), "VGND", "port 6 nsew ground bidirectional abutment"),
-    ("metal1", (29, 527, 63, 561), "VPWR", "port 5 nsew power bidirectional abutment"),
 ]
-
-ORDER = [
-    "nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "pdiffc",
-    "poly", "polycont", "locali", "viali", "metal1",
-]
-
-layers = {layer: [] for layer in ORDER}
-
-
-def paint(layer, x0, y0, x1, y1):
-    layers[layer].append((x0, y0, x1, y1))
 
 
 def spans(x0, x1, column):
@@ -119,83 +99,44 @@ def spans(x0, x1, column):
     return list(zip(cuts[::2], cuts[1::2]))
 
 
-paint("nwell", -38, 261, WIDTH + 38, 582)
-paint("pwell", 5, 21, WIDTH - 5, 203)
-paint("pwell", 29, -17, 63, 21)
-
+cell = Cell(NAME, WIDTH)
 for n_x, p_x, n_wide, p_bottom in GATES:
     n_top = N_WIDE_TOP if n_wide else N_NARROW_TOP
-    paint("scnmos", n_x, N_BOTTOM, n_x + GATE_LENGTH, n_top)
-    paint("scpmoshvt", p_x, p_bottom, p_x + GATE_LENGTH, P_TOP)
-    paint("poly", n_x, POLY_BOTTOM, n_x + GATE_LENGTH, N_BOTTOM)
+    cell.paint("scnmos", n_x, N_BOTTOM, n_x + GATE_LENGTH, n_top)
+    cell.paint("scpmoshvt", p_x, p_bottom, p_x + GATE_LENGTH, P_TOP)
+    cell.paint("poly", n_x, POLY_BOTTOM, n_x + GATE_LENGTH, N_BOTTOM)
     if n_x == p_x:
-        paint("poly", n_x, n_top, n_x + GATE_LENGTH, p_bottom)
+        cell.paint("poly", n_x, n_top, n_x + GATE_LENGTH, p_bottom)
     else:
-        paint("poly", n_x, n_top, n_x + GATE_LENGTH, POLY_JOG)
-        paint("poly", p_x, POLY_JOG, p_x + GATE_LENGTH, p_bottom)
-    paint("poly", p_x, P_TOP, p_x + GATE_LENGTH, POLY_TOP)
+        cell.paint("poly", n_x, n_top, n_x + GATE_LENGTH, POLY_JOG)
+        cell.paint("poly", p_x, POLY_JOG, p_x + GATE_LENGTH, p_bottom)
+    cell.paint("poly", p_x, P_TOP, p_x + GATE_LENGTH, POLY_TOP)
 
 for x0, x1, wide in N_STRIPS:
     for a, b in spans(x0, x1, 0):
-        paint("ndiff", a, N_BOTTOM, b, N_WIDE_TOP if wide else N_NARROW_TOP)
+        cell.paint("ndiff", a, N_BOTTOM, b, N_WIDE_TOP if wide else N_NARROW_TOP)
 for x0, x1 in P_STRIPS:
     for a, b in spans(x0, x1, 1):
-        paint("pdiff", a, P_NARROW_BOTTOM, b, P_TOP)
+        cell.paint("pdiff", a, P_NARROW_BOTTOM, b, P_TOP)
 for x0, x1, bottom in P_WIDENINGS:
     for a, b in spans(x0, x1, 1):
-        paint("pdiff", a, bottom, b, P_NARROW_BOTTOM)
+        cell.paint("pdiff", a, bottom, b, P_NARROW_BOTTOM)
 
 for x, y in NDIFFC:
-    paint("ndiffc", x, y, x + 34, y + 34)
+    cell.contact("ndiffc", x, y)
 for x, y in PDIFFC:
-    paint("pdiffc", x, y, x + 34, y + 34)
+    cell.contact("pdiffc", x, y)
 
 for bridge in BRIDGES:
-    paint("poly", *bridge)
+    cell.paint("poly", *bridge)
 for x, y in POLYCONT:
-    paint("polycont", x, y, x + 34, y + 34)
-    paint("poly", x - 10, y - 16, x + 44, y + 50)
+    cell.poly_contact(x, y)
 
 for rect in LOCALI:
-    paint("locali", *rect)
-for x in range(29, WIDTH, 92):
-    paint("viali", x, -17, x + 34, 17)
-    paint("viali", x, 527, x + 34, 561)
-for x, y in BAND_VIAS:
-    paint("viali", x, y, x + 34, y + 34)
-
-paint("metal1", 0, -48, WIDTH, 48)
-paint("metal1", 0, 496, WIDTH, 592)
-paint("metal1", *BAND)
-
-lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 1756970231"]
-for layer in ORDER:
-    lines.append(f"<< {layer} >>")
-    lines.extend(f"rect {x0} {y0} {x1} {y1}" for x0, y0, x1, y1 in layers[layer])
-lines.append("<< labels >>")
-for layer, (x0, y0, x1, y1), text, port in LABELS:
-    size = 340 if port and layer == "locali" else 200
-    lines.append(f"flabel {layer} s {x0} {y0} {x1} {y1} 0 FreeSans {size} 0 0 0 {text}")
-    if port:
-        lines.append(port)
-lines += [
-    f"rlabel comment s 0 0 0 0 4 {NAME}",
-    f"rlabel metal1 s 0 -48 {WIDTH} 48 1 VGND",
-    "port 6 nsew ground bidirectional abutment",
-    f"rlabel metal1 s 0 496 {WIDTH} 592 1 VPWR",
-    "port 5 nsew power bidirectional abutment",
-    "<< properties >>",
-    f"string FIXED_BBOX 0 0 {WIDTH} {HEIGHT}",
-    "string LEFclass CORE",
-    "string LEFsite unithd",
-    "string LEFsymmetry X Y R90",
-    f"string MASKHINTS_HVTP 0 250 {WIDTH} {HEIGHT}",
-    f"string MASKHINTS_NPC 0 195 {WIDTH} 269",
-    f"string MASKHINTS_NSDM 0 -38 {WIDTH} 203",
-    f"string MASKHINTS_PSDM 0 271 {WIDTH} 582",
-    "<< end >>",
-]
+    cell.paint("locali", *rect)
+cell.rail_contacts()
+cell.band(BAND, BAND_VIAS)
 
 out = Path(__file__).with_name(f"{NAME}.mag")
-out.write_text("\n".join(lines) + "\n")
+out.write_text(cell.text(LABELS, ("HVTP", "NPC", "NSDM", "PSDM")))
 print(f"{out.name} generated by {Path(__file__).name}")

@@ -1,25 +1,22 @@
 # generates sip_maj3i_1.mag beside this script: edit the drawing here and rerun, not the .mag
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parents[1]))
+from celldraw import CONTACT_SIZE, GATE_LENGTH, N_BOTTOM, P_TOP, Cell
 
 # magic units of 0.005 um, origin at the cell's lower left
 WIDTH = 644
-HEIGHT = 544
 
 # gate columns named by their nfet (M1 to M5), left edges: the A-B pair under CI, CI,
 # then the generate stack
 GATES = {"B1": 79, "A2": 163, "CI": 258, "A4": 353, "B5": 495}
-GATE_LENGTH = 30
-CONTACT_SIZE = 34
 
 # device rows; the pair and the CI pfet are wide, the stack is narrow
-NFET_BOTTOM = 47
 NFET_PAIR_TOP = 177
 NFET_TOP = 131
-PFET_TOP = 497
 PFET_WIDE_BOTTOM = 297
 PFET_BOTTOM = 371
-POLY_BOTTOM = 21
-POLY_TOP = 523
 DIFF_LEFT = 27
 DIFF_RIGHT = 607
 
@@ -38,28 +35,25 @@ def gate_rows(gate):
     return nfet_top, pfet_bottom
 
 
-scnmos = [(left(g), NFET_BOTTOM, right(g), gate_rows(g)[0]) for g in GATES]
-scpmoshvt = [(left(g), gate_rows(g)[1], right(g), PFET_TOP) for g in GATES]
-
 # diffusion between the gates; the pair's wide nfets end 0.25 um past A2 (poly.7),
 # and the CI pfet's wide diffusion ends 0.25 um past CI, both 0.075 um from the next gate
 ndiff = [
-    (DIFF_LEFT, NFET_BOTTOM, left("B1"), NFET_PAIR_TOP),
-    (right("B1"), NFET_BOTTOM, left("A2"), NFET_PAIR_TOP),
-    (right("A2"), NFET_BOTTOM, left("CI"), NFET_TOP),
+    (DIFF_LEFT, N_BOTTOM, left("B1"), NFET_PAIR_TOP),
+    (right("B1"), N_BOTTOM, left("A2"), NFET_PAIR_TOP),
+    (right("A2"), N_BOTTOM, left("CI"), NFET_TOP),
     (right("A2"), NFET_TOP, right("A2") + 50, NFET_PAIR_TOP),
-    (right("CI"), NFET_BOTTOM, left("A4"), NFET_TOP),
-    (right("A4"), NFET_BOTTOM, left("B5"), NFET_TOP),
-    (right("B5"), NFET_BOTTOM, DIFF_RIGHT, NFET_TOP),
+    (right("CI"), N_BOTTOM, left("A4"), NFET_TOP),
+    (right("A4"), N_BOTTOM, left("B5"), NFET_TOP),
+    (right("B5"), N_BOTTOM, DIFF_RIGHT, NFET_TOP),
 ]
 pdiff = [
-    (DIFF_LEFT, PFET_WIDE_BOTTOM, left("B1"), PFET_TOP),
-    (right("B1"), PFET_WIDE_BOTTOM, left("A2"), PFET_TOP),
-    (right("A2"), PFET_WIDE_BOTTOM, left("CI"), PFET_TOP),
-    (right("CI"), PFET_BOTTOM, left("A4"), PFET_TOP),
+    (DIFF_LEFT, PFET_WIDE_BOTTOM, left("B1"), P_TOP),
+    (right("B1"), PFET_WIDE_BOTTOM, left("A2"), P_TOP),
+    (right("A2"), PFET_WIDE_BOTTOM, left("CI"), P_TOP),
+    (right("CI"), PFET_BOTTOM, left("A4"), P_TOP),
     (right("CI"), PFET_WIDE_BOTTOM, right("CI") + 50, PFET_BOTTOM),
-    (right("A4"), PFET_BOTTOM, left("B5"), PFET_TOP),
-    (right("B5"), PFET_BOTTOM, DIFF_RIGHT, PFET_TOP),
+    (right("A4"), PFET_BOTTOM, left("B5"), P_TOP),
+    (right("B5"), PFET_BOTTOM, DIFF_RIGHT, P_TOP),
 ]
 
 
@@ -92,26 +86,9 @@ POLY_A4 = contact(357, 215)
 POLY_B5 = contact(561, 215)
 polycont = [POLY_B1, POLY_A2, POLY_CI, POLY_A4, POLY_B5]
 
-
-def poly_pad(cut):
-    return (cut[0] - 10, cut[1] - 16, cut[2] + 10, cut[3] + 16)
-
-
-poly = []
-for g in GATES:
-    nfet_top, pfet_bottom = gate_rows(g)
-    poly += [
-        (left(g), POLY_BOTTOM, right(g), NFET_BOTTOM),
-        (left(g), nfet_top, right(g), pfet_bottom),
-        (left(g), PFET_TOP, right(g), POLY_TOP),
-    ]
-poly += [poly_pad(cut) for cut in polycont]
-poly.append((right("B5"), POLY_B5[1] - 16, POLY_B5[0], POLY_B5[3] + 16))
+B5_ARM = (right("B5"), POLY_B5[1] - 16, POLY_B5[0], POLY_B5[3] + 16)
 
 locali = [
-    # rails
-    (0, -17, WIDTH, 17),
-    (0, 527, WIDTH, 561),
     # VGND and VPWR
     (103, 55, 169, 89),
     (119, 17, 153, 55),
@@ -144,82 +121,36 @@ locali = [
 
 # B1 and B5 meet in band met1: B5's contact lies outside the CO_N strip, and the one
 # li1 track that crosses the CI column above CI's contact is A's
-MCON_B1 = (63, 230, 97, 264)
-MCON_B5 = (561, 230, 595, 264)
-viali = [MCON_B1, MCON_B5]
-viali += [(29 + 92 * i, -17, 63 + 92 * i, 17) for i in range(WIDTH // 92)]
-viali += [(29 + 92 * i, 527, 63 + 92 * i, 561) for i in range(WIDTH // 92)]
+BAND = (51, 224, 607, 270)
+BAND_VIAS = [(63, 230), (561, 230)]
 
-metal1 = [
-    (0, -48, WIDTH, 48),
-    (0, 496, WIDTH, 592),
-    (51, 224, 607, 270),
-]
-
-# name, layer, box, port number and use; ports in the kit's order
+# ports in the kit's order
 labels = [
-    ("A", "locali", (357, 357, 391, 391), 1, "signal input"),
-    ("B", "locali", (561, 153, 595, 187), 2, "signal input"),
-    ("CI", "locali", (425, 357, 459, 391), 3, "signal input"),
-    ("CO_N", "locali", (493, 153, 527, 187), 4, "signal output"),
-    ("pd_ci", "locali", (111, 123, 145, 157), None, None),
+    ("locali", (357, 357, 391, 391), "A", "port 1 nsew signal input"),
+    ("locali", (561, 153, 595, 187), "B", "port 2 nsew signal input"),
+    ("locali", (425, 357, 459, 391), "CI", "port 3 nsew signal input"),
+    ("locali", (493, 153, 527, 187), "CO_N", "port 4 nsew signal output"),
+    ("locali", (111, 123, 145, 157), "pd_ci", None),
 ]
 
-lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 1756970231"]
+cell = Cell("sip_maj3i_1", WIDTH)
+for g in GATES:
+    cell.gate(left(g), *gate_rows(g))
+for layer, rects in (("ndiff", ndiff), ("pdiff", pdiff), ("ndiffc", ndiffc), ("pdiffc", pdiffc)):
+    for rect in rects:
+        cell.paint(layer, *rect)
+for x, y, _, _ in polycont:
+    cell.poly_contact(x, y)
+cell.paint("poly", *B5_ARM)
+for rect in locali:
+    cell.paint("locali", *rect)
+cell.band(BAND, BAND_VIAS)
 
-
-def section(name, rects):
-    lines.append(f"<< {name} >>")
-    lines.extend("rect %d %d %d %d" % rect for rect in rects)
-
-
-section("nwell", [(-38, 261, WIDTH + 38, 582)])
-section("pwell", [(5, 21, WIDTH - 5, 203), (29, -17, 63, 21)])
-section("scnmos", scnmos)
-section("scpmoshvt", scpmoshvt)
-section("ndiff", ndiff)
-section("pdiff", pdiff)
-section("ndiffc", ndiffc)
-section("pdiffc", pdiffc)
-section("poly", poly)
-section("polycont", polycont)
-section("locali", locali)
-section("viali", viali)
-section("metal1", metal1)
-
-lines.append("<< labels >>")
-for name, layer, box, port, use in labels:
-    size = 340 if port else 200
-    lines.append("flabel %s s %d %d %d %d 0 FreeSans %d 0 0 0 %s" % (layer, *box, size, name))
-    if port:
-        lines.append(f"port {port} nsew {use}")
-lines += [
-    "flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR",
-    "port 5 nsew power bidirectional abutment",
-    "flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND",
-    "port 6 nsew ground bidirectional abutment",
-    "flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB",
-    "port 7 nsew power bidirectional",
-    "flabel pwell s 29 -17 63 17 0 FreeSans 200 0 0 0 VNB",
-    "port 8 nsew ground bidirectional",
-    "rlabel comment s 0 0 0 0 4 sip_maj3i_1",
-    f"rlabel metal1 s 0 -48 {WIDTH} 48 1 VGND",
-    "port 6 nsew ground bidirectional abutment",
-    f"rlabel metal1 s 0 496 {WIDTH} 592 1 VPWR",
-    "port 5 nsew power bidirectional abutment",
-]
-
-lines += [
-    "<< properties >>",
-    f"string FIXED_BBOX 0 0 {WIDTH} {HEIGHT}",
-    "string LEFclass CORE",
-    "string LEFsite unithd",
-    "string LEFsymmetry X Y R90",
-    f"string MASKHINTS_HVTP 0 250 {WIDTH} {HEIGHT}",
-    f"string MASKHINTS_NPC 0 195 {WIDTH} 269",
-    f"string MASKHINTS_NSDM 0 -38 {WIDTH} 203",
-    f"string MASKHINTS_PSDM 0 271 {WIDTH} 582",
-    "<< end >>",
-]
-
-Path(__file__).with_name("sip_maj3i_1.mag").write_text("\n".join(lines) + "\n")
+# this cell's .mag has its rail mcons bottom row first and its supply labels in port
+# order, where the other cells interleave the rows and start from VPB
+for y in (-17, 527):
+    for x in range(29, WIDTH, 92):
+        cell.contact("viali", x, y)
+hints = ("HVTP", "NPC", "NSDM", "PSDM")
+supplies = ("VPWR", "VGND", "VPB", "VNB")
+Path(__file__).with_name("sip_maj3i_1.mag").write_text(cell.text(labels, hints, supplies))

@@ -1,15 +1,12 @@
 # generates sip_maj3i_2.mag beside this file: edit the script, not the layout
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parents[1]))
+from celldraw import N_BOTTOM, P_TOP, Cell
 
 NAME = "sip_maj3i_2"
 WIDTH = 1104
-HEIGHT = 544
-
-# magic units of 5 nm, y up from the bottom of the row
-N_BOTTOM = 47
-P_TOP = 497
-POLY_BOTTOM = 21
-POLY_TOP = 523
 
 # gate columns, left to right: left x, nfet width, pfet width
 #   ci ci | a b (stack) | b b (pair) | a a (pair) | a b (stack)
@@ -60,15 +57,7 @@ PDIFFC = [
     (593, 387), (677, 455), (761, 387), (845, 455), (1012, 451),
 ]
 
-# poly contacts: x, y, and the x of the pad's left edge
-POLYCONT = [
-    (103, 215, 93),
-    (326, 215, 316),
-    (719, 215, 709),
-    (845, 215, 835),
-    (422, 290, 412),
-    (982, 290, 972),
-]
+POLYCONT = [(103, 215), (326, 215), (719, 215), (845, 215), (422, 290), (982, 290)]
 
 # poly between gates of one net
 BRIDGES = [
@@ -80,9 +69,6 @@ BRIDGES = [
 ]
 
 LOCALI = [
-    # rails
-    (0, -17, WIDTH, 17),
-    (0, 527, WIDTH, 561),
     # vgnd and vpwr
     (460, -17, 526, 89),
     (460, 455, 526, 561),
@@ -128,97 +114,37 @@ LABELS = [
     ("locali", (1050, 357, 1084, 391), "CO_N", "port 4 nsew signal output"),
     ("locali", (540, 123, 574, 157), "pd_ci", None),
     ("locali", (540, 387, 574, 421), "pu_ci", None),
-    ("nwell", (29, 527, 63, 561), "VPB", "port 7 nsew power bidirectional"),
-    ("pwell", (29, -17, 63, 17), "VNB", "port 8 nsew ground bidirectional"),
-    ("metal1", (29, -17, 63, 17), "VGND", "port 6 nsew ground bidirectional abutment"),
-    ("metal1", (29, 527, 63, 561), "VPWR", "port 5 nsew power bidirectional abutment"),
 ]
 
-ORDER = [
-    "nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "pdiffc",
-    "poly", "polycont", "locali", "viali", "metal1",
-]
-
-layers = {layer: [] for layer in ORDER}
-
-
-def paint(layer, x0, y0, x1, y1):
-    layers[layer].append((x0, y0, x1, y1))
-
-
-paint("nwell", -38, 261, WIDTH + 38, 582)
-paint("pwell", 5, 21, WIDTH - 5, 203)
-paint("pwell", 29, -17, 63, 21)
-
+cell = Cell(NAME, WIDTH)
 for x, n_width, p_width in GATES:
-    n_top = N_BOTTOM + n_width
-    p_bottom = P_TOP - p_width
-    paint("scnmos", x, N_BOTTOM, x + 30, n_top)
-    paint("scpmoshvt", x, p_bottom, x + 30, P_TOP)
-    paint("poly", x, POLY_BOTTOM, x + 30, N_BOTTOM)
-    paint("poly", x, n_top, x + 30, p_bottom)
-    paint("poly", x, P_TOP, x + 30, POLY_TOP)
+    cell.gate(x, N_BOTTOM + n_width, P_TOP - p_width)
 
 for x0, x1, n_top, p_bottom in REGIONS:
-    paint("ndiff", x0, N_BOTTOM, x1, n_top)
-    paint("pdiff", x0, p_bottom, x1, P_TOP)
+    cell.paint("ndiff", x0, N_BOTTOM, x1, n_top)
+    cell.paint("pdiff", x0, p_bottom, x1, P_TOP)
 for step in STEPS:
-    paint(*step)
+    cell.paint(*step)
 
 # the pd_ci contact between the ci gates sits above the co_n ring, on a
 # bump of diffusion clear of both gates
-paint("ndiff", 179, 131, 229, 169)
+cell.paint("ndiff", 179, 131, 229, 169)
 
 for x, y in NDIFFC:
-    paint("ndiffc", x, y, x + 34, y + 34)
+    cell.contact("ndiffc", x, y)
 for x, y in PDIFFC:
-    paint("pdiffc", x, y, x + 34, y + 34)
+    cell.contact("pdiffc", x, y)
 
-for x, y, pad in POLYCONT:
-    paint("polycont", x, y, x + 34, y + 34)
-    paint("poly", pad, y - 16, pad + 54, y + 50)
+for x, y in POLYCONT:
+    cell.poly_contact(x, y)
 for bridge in BRIDGES:
-    paint("poly", *bridge)
+    cell.paint("poly", *bridge)
 
 for rect in LOCALI:
-    paint("locali", *rect)
-for x in range(29, WIDTH, 92):
-    paint("viali", x, -17, x + 34, 17)
-    paint("viali", x, 527, x + 34, 561)
-for x, y in BAND_VIAS:
-    paint("viali", x, y, x + 34, y + 34)
-
-paint("metal1", 0, -48, WIDTH, 48)
-paint("metal1", 0, 496, WIDTH, 592)
-paint("metal1", *BAND)
-
-lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 1756970231"]
-for layer in ORDER:
-    lines.append(f"<< {layer} >>")
-    lines.extend(f"rect {x0} {y0} {x1} {y1}" for x0, y0, x1, y1 in layers[layer])
-lines.append("<< labels >>")
-for layer, (x0, y0, x1, y1), text, port in LABELS:
-    size = 340 if layer == "locali" else 200
-    lines.append(f"flabel {layer} s {x0} {y0} {x1} {y1} 0 FreeSans {size} 0 0 0 {text}")
-    if port:
-        lines.append(port)
-lines += [
-    f"rlabel comment s 0 0 0 0 4 {NAME}",
-    f"rlabel metal1 s 0 -48 {WIDTH} 48 1 VGND",
-    "port 6 nsew ground bidirectional abutment",
-    f"rlabel metal1 s 0 496 {WIDTH} 592 1 VPWR",
-    "port 5 nsew power bidirectional abutment",
-    "<< properties >>",
-    f"string FIXED_BBOX 0 0 {WIDTH} {HEIGHT}",
-    "string LEFclass CORE",
-    "string LEFsite unithd",
-    "string LEFsymmetry X Y R90",
-    f"string MASKHINTS_NSDM 0 -38 {WIDTH} 203",
-    f"string MASKHINTS_PSDM 0 271 {WIDTH} 582",
-    f"string MASKHINTS_HVTP 0 250 {WIDTH} {HEIGHT}",
-    "<< end >>",
-]
+    cell.paint("locali", *rect)
+cell.rail_contacts()
+cell.band(BAND, BAND_VIAS)
 
 out = Path(__file__).with_name(f"{NAME}.mag")
-out.write_text("\n".join(lines) + "\n")
+out.write_text(cell.text(LABELS, ("NSDM", "PSDM", "HVTP"), net_size=340))
 print(f"{out.name} generated by {Path(__file__).name}")
