@@ -24,12 +24,12 @@ First round
      - A 0.36 um nFET entered as sky130_fd_pr__nfet_01v8 cannot be simulated (no model bin under 0.42 um at L = 0.15 um), and Magic extracts such an scnfet as sky130_fd_pr__special_nfet_01v8, so LVS reports a device mismatch.
      - high
      - nFETs from 0.36 um to under 0.42 um are special_nfet_01v8 in the schematic.
-     - LVS and a schematic simulation of the first cell with such a device. Not built yet: every nFET of sip_maj3i_1, sip_prio_1, sip_inc_1 and sip_incb_1 is 0.42 um or wider.
+     - LVS and a schematic simulation of the first cell with such a device. Not built yet: every nFET of the nine drawn cells is 0.42 um or wider.
    * - 3
      - CI passed 60 minutes on a 2-core machine once characterisation, the proof benches, the faults and the logic check of the datapath cells were added.
      - high
      - The comparison and the exhaustive adder run outside CI. Each datapath cell gives a short ``vectors`` list. The budget is kept in core-minutes, and the random counts are 1,000 and the transient 100 pairs.
-     - Stage times in ``doc/ci.rst``, on all cores and under ``taskset -c 0,1``. Recorded for the stages that exist (tests, views, calibration, characterisation, sign-off). The later stages are not built yet.
+     - Stage times in ``doc/ci.rst``, on all cores and under ``taskset -c 0,1``. Recorded for the stages that exist (tests, views, calibration, characterisation, the routed block, sign-off). The proof benches and the datapath faults are not built yet.
    * - 4
      - The exhaustive 8-bit adder (55 to 100 minutes a corner) passed the sign-off's default 30-minute bench limit, and a pending row "until CI can hold it" could never clear.
      - high
@@ -44,7 +44,7 @@ First round
      - ``sipitch verilog`` overwrote the committed models in CI, so a stale committed model passed, and a ``[[rebuilt]]`` entry would have compared the file with itself.
      - medium
      - It writes ``build/verilog/NAME.v`` from the committed typical Liberty, and ``[[rebuilt]]`` compares that with ``cells/NAME/NAME.v``.
-     - signoff ``rebuilt``, whose ``[[rebuilt]]`` entry pairs ``cells/*/*.v`` with ``build/verilog/*.v``. Both models passed it in the sign-off runs named in ``doc/cells.rst``.
+     - signoff ``rebuilt``, whose ``[[rebuilt]]`` entry pairs ``cells/*/*.v`` with ``build/verilog/*.v``. The models of all nine cells passed it in the sign-off of ``.ci/run`` on a clean clone of dc3a4ae (20 of 20 rebuilt items).
    * - 7
      - The locked count rows read ``BENCH.vectors``, but the benches were planned to print only ``mismatches``, so all seven count rows would fail on every run.
      - medium
