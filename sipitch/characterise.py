@@ -86,6 +86,8 @@ class Point:
     slew: float
     load: float
     output: str
+    # the load of every other output
+    side: float = MIN_LOAD_PF
 
     def start(self):
         return dict(self.state, **{self.related: 0 if self.edge == "rise" else 1})
@@ -116,7 +118,7 @@ def capacitance_points(cell):
 
 
 def stop_ns(point):
-    heaviest = max(point.load, MIN_LOAD_PF)
+    heaviest = max(point.load, point.side, MIN_LOAD_PF)
     settle = SETTLE_NS + SETTLE_TIME_CONSTANTS * RESISTANCE_BOUND * heaviest * 1e-12 * 1e9
     return QUIET_NS + ramp_ns(point.slew) + settle
 
@@ -136,14 +138,18 @@ def source_values(point, vdd):
     return values
 
 
-def deck(cell, corner, netlist, points):
+def deck(cell, corner, netlist, points, header=None):
+    """header: a file of models, temperature and options for the corner, in place of the kit's library section"""
     process, temp, vdd = kit.corner(corner)
     ports = netlist_ports(Path(netlist).read_text(), cell.name)
     nets = {port: port.lower() for port in ports}
+    if header is None:
+        models = [f'.lib "{kit.spice_models()}" {process}', f".temp {temp}"]
+    else:
+        models = [f'.include "{Path(header).resolve()}"']
     lines = [
         f"* sipitch characterise: {cell.name} at {corner}",
-        f'.lib "{kit.spice_models()}" {process}',
-        f".temp {temp}",
+        *models,
         f'.include "{Path(netlist).resolve()}"',
         "xdut " + " ".join(nets[port] for port in ports) + f" {cell.name}",
         f"vvpwr vpwr 0 {vdd}",
@@ -158,7 +164,7 @@ def deck(cell, corner, netlist, points):
         for name, values in source_values(point, vdd).items():
             lines.append(f"alter @v{nets[name]}[pwl] = [ " + " ".join(f"{value:.9g}" for value in values) + " ]")
         for name in cell.outputs:
-            load = point.load if name == point.output else MIN_LOAD_PF
+            load = point.load if name == point.output else point.side
             lines.append(f"alter c{nets[name]} = {load * 1e-12:.9g}")
         step = stop_ns(point) / STEPS_PER_RUN
         lines.append(f"tran {step:.6g}n {stop_ns(point):.6g}n 0 {step:.6g}n")

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import calibrate, carry, chain, characterise, datasheet, effort, kit, library, ring, verilog
+from . import calibrate, carry, chain, characterise, datasheet, effort, kit, library, ring, side_load, verilog
 
 
 def add_corners(parser):
@@ -92,6 +92,16 @@ def main(argv=None):
     carry_parser.add_argument("--work", default="build/carry", help="run folders")
     add_jobs(carry_parser)
 
+    side_parser = commands.add_parser(
+        "side-load", help="a two-output cell's arcs with its other output at its load in a stack, against the Liberty"
+    )
+    side_parser.add_argument("cell", choices=sorted(side_load.CASES), metavar="CELL")
+    side_parser.add_argument("--corner", required=True, choices=kit.CORNERS)
+    side_parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
+    side_parser.add_argument("--header", help="models, temperature and options of the corner (signoff's header)")
+    side_parser.add_argument("--lib-dir", default="lib", help="folder of the committed sipitch__CORNER.lib")
+    side_parser.add_argument("--work", default="build/side_load", help="run folder")
+
     args = parser.parse_args(argv)
     if args.command == "chain":
         return chain.run(args.cells, Path(args.root))
@@ -123,6 +133,10 @@ def main(argv=None):
             args.corner or list(kit.CORNERS), Path(args.benches), Path(args.extracted), Path(args.work), args.jobs,
             Path(args.calibration),
         )
+    if args.command == "side-load":
+        netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice")
+        header = Path(args.header) if args.header else None
+        return side_load.run(args.cell, args.corner, netlist, Path(args.lib_dir), Path(args.work), header)
     return 2
 
 

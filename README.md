@@ -60,6 +60,7 @@ Every cell of the plan's first set is drawn. The datapaths are not built yet, an
 | input capacitance, logical effort and parasitic delay of each cell, from the calibration and the extracted netlists | `make effort` (`sipitch effort`) |
 | 31-stage rings of sip_maj3i_1 and of maj3_1 with inv_1 at both corners, beside the logical-effort prediction | `make ring` (`sipitch ring`, benches in `benches/`), outside CI; the figures are in `doc/cells.rst` |
 | 16-bit carry chains of the incrementer pair and of ha_1 at both corners, beside the prediction | `make carry` (`sipitch carry`, benches in `benches/`), outside CI; the figures are in `doc/cells.rst` |
+| S of sip_inc_1 and sip_incb_1 with the carry output at its load in the incrementer and at its max_capacitance, against the committed Liberty | the sign-off's benches `inc_side_load` and `incb_side_load` (`sipitch side-load`) and their rows in `signoff/sipitch.toml` |
 | the design review and what covers each finding | `doc/design_review.rst` |
 | CI stage times | `doc/ci.rst` |
 | the datapath rules for the tiler | `doc/datapath.rst` |
