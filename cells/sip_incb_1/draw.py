@@ -6,93 +6,111 @@ sys.path.insert(0, str(Path(__file__).parents[1]))
 from celldraw import GATE_LENGTH, N_BOTTOM, P_TOP, Cell
 
 NAME = "sip_incb_1"
-WIDTH = 828
+WIDTH = 1104
 
 # magic units of 5 nm, y up from the bottom of the row
 N_TOP = 131
 
 # gate columns, left to right: left x and the bottom of the pfet
-#   A (inverter) | a_n CI_N (nor2) | a_n CI_N CO (aoi21)
-# the nor2's pfets are 1.0 um, the aoi21's 0.63 um
+#   A (inverter) | a_n CI_N (nor2) | CI_N a_n (nor2 copy) | a_n CI_N nor_s (aoi21)
+# the carry nor2's pfets are 1.0 um, the aoi21's 0.63 um
 GATES = [
     (79, 413),
     (200, 297),
     (336, 297),
-    (524, 371),
-    (624, 371),
-    (708, 371),
+    (524, 413),
+    (608, 413),
+    (796, 371),
+    (880, 371),
+    (976, 371),
 ]
 
-# one nfet strip; the pfets break between the nor2 and the aoi21. The nor2's wide
-# diffusion starts 0.25 um before its first gate (poly.7)
-N_STRIPS = [(27, 794)]
-P_STRIPS = [(27, 418), (472, 794)]
+# one nfet strip; the pfets break after each nor2. The carry nor2's wide diffusion
+# starts 0.25 um before its first gate (poly.7)
+N_STRIPS = [(27, 1062)]
+P_STRIPS = [(27, 418), (472, 690), (744, 1058)]
 WIDE_LEFT = 150
 
 # S's nfet contact sits higher, so that its li can enclose it from below clear of the rail
-NDIFFC = [(35, 59), (150, 55), (266, 55), (376, 55), (480, 55), (664, 67), (748, 55)]
-PDIFFC = [(35, 451), (150, 455), (376, 451), (480, 387), (564, 455), (664, 387), (748, 421)]
+NDIFFC = [(35, 59), (150, 55), (266, 55), (376, 55), (564, 55), (648, 55), (926, 67), (1016, 55)]
+PDIFFC = [
+    (35, 451), (150, 455), (376, 451),
+    (480, 425), (648, 451),
+    (752, 387), (836, 455), (926, 387), (1016, 421),
+]
 
-# (x, y) of each gate's contact; A's sits right of its gate, clear of the a_n wall, and
-# CO's sits high on the CO run, diagonal to CI_N's to keep the poly pads apart (poly.2)
-POLYCONT = [(103, 169), (199, 215), (335, 215), (522, 207), (622, 191), (706, 287)]
+# (x, y) of each gate's contact; A's sits right of its gate, clear of the a_n wall. The
+# two a_n gates on the right share one contact on the poly bridge between them
+POLYCONT = [(103, 169), (199, 215), (335, 215), (522, 259), (700, 214), (878, 277), (974, 209)]
+
+# poly bridges: CI_N from the carry nor2 to the copy, under nor_s's li, and a_n from
+# the copy to the aoi21
+POLY = [
+    (366, 215, 524, 245),
+    (638, 214, 796, 244),
+]
 
 LOCALI = [
     # vgnd and vpwr
     (150, -17, 184, 105),
-    (360, 55, 426, 89),
-    (376, -17, 410, 55),
-    (464, 55, 530, 89),
-    (480, -17, 514, 55),
-    (732, 55, 798, 89),
-    (748, -17, 782, 55),
+    (376, -17, 410, 105),
+    (648, -17, 682, 105),
+    (1000, 55, 1066, 89),
+    (1016, -17, 1050, 55),
     (150, 439, 184, 561),
-    (548, 455, 614, 489),
-    (564, 489, 598, 527),
+    (648, 435, 682, 561),
+    (820, 455, 886, 489),
+    (836, 489, 870, 527),
     # a_n from the inverter, over A to the nor2's gate
     (19, 59, 85, 93),
     (35, 59, 69, 485),
     (19, 451, 85, 485),
     (35, 283, 233, 317),
     (199, 199, 233, 317),
-    # a_n at the aoi21's gate, reached through the band
-    (522, 191, 556, 264),
+    # a_n at the bridge to the aoi21, reached through the band
+    (684, 214, 750, 264),
     # A
     (103, 153, 137, 225),
     (103, 153, 165, 187),
-    # CO: nfet drain up the free pfet gap, over the CI_N gate to the pfet drain,
-    # and along the aoi21 above a_n to its CO gate
+    # CO: nfet drain up the free pfet gap, over the CI_N gate to the pfet drain
     (250, 55, 316, 89),
     (267, 55, 301, 485),
     (267, 451, 437, 485),
-    (403, 298, 437, 485),
-    (403, 298, 740, 332),
-    (706, 271, 740, 337),
-    # CI_N: the nor2's gate, then under a_n to the aoi21's
-    (335, 123, 369, 391),
-    (335, 123, 630, 157),
-    (596, 123, 630, 225),
-    (606, 191, 672, 225),
+    # CI_N: the pin on the carry nor2's gate, and from the copy's gate to the aoi21's
+    (335, 139, 369, 391),
+    (522, 243, 556, 344),
+    (522, 310, 912, 344),
+    (862, 277, 928, 311),
+    # nor_s: pfet drain down the pfet break, over the copy's CI_N nfet to its nfet
+    # drain, and under CI_N to the aoi21's gate
+    (480, 409, 514, 475),
+    (444, 381, 514, 415),
+    (444, 55, 478, 415),
+    (444, 55, 614, 89),
+    (564, 55, 598, 180),
+    (564, 146, 870, 180),
+    (836, 146, 870, 243),
+    (836, 209, 1008, 243),
+    (974, 193, 1008, 259),
     # pu_aoi over the vpwr contact
-    (480, 371, 514, 437),
-    (480, 387, 698, 421),
-    (664, 371, 698, 437),
-    # S: nfet drain, under the CO gate, up the right edge to the pfet drain
-    (664, 51, 698, 157),
-    (664, 123, 808, 157),
-    (774, 123, 808, 471),
-    (748, 405, 808, 471),
+    (736, 387, 976, 421),
+    # S: nfet drain, under the nor_s gate, up the right edge to the pfet drain
+    (926, 51, 960, 157),
+    (926, 123, 1076, 157),
+    (1042, 123, 1076, 471),
+    (1016, 405, 1076, 471),
 ]
 
-# a_n crosses the cell in band met1 from the inverter to the aoi21's gate: the nor2's CO
-# joins its nfet drain to its pfet drain in li1, and CI_N runs on to the aoi21 below
-BAND = (23, 224, 568, 270)
-BAND_VIAS = [(35, 230), (522, 230)]
+# a_n crosses the cell in band met1 from the inverter to the bridge: the carry nor2's
+# CO and the copy's nor_s each join their nfet drain to their pfet drain in li1, and poly
+# cannot pass the carry nor2's CI_N gate
+BAND = (23, 224, 746, 270)
+BAND_VIAS = [(35, 230), (700, 230)]
 
 LABELS = [
     ("locali", (103, 153, 137, 187), "A", "port 1 nsew signal input"),
     ("locali", (335, 357, 369, 391), "CI_N", "port 2 nsew signal input"),
-    ("locali", (774, 357, 808, 391), "S", "port 3 nsew signal output"),
+    ("locali", (1042, 357, 1076, 391), "S", "port 3 nsew signal output"),
     ("locali", (267, 357, 301, 391), "CO", "port 4 nsew signal output"),
     ("locali", (35, 153, 69, 187), "a_n", None),
 ]
@@ -125,6 +143,8 @@ for x, y in PDIFFC:
 
 for x, y in POLYCONT:
     cell.poly_contact(x, y)
+for rect in POLY:
+    cell.paint("poly", *rect)
 
 for rect in LOCALI:
     cell.paint("locali", *rect)

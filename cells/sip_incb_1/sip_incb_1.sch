@@ -46,12 +46,12 @@ C {lab_pin.sym} 620 130 0 1 {name=l31 lab=VGND}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 750 100 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 70 0 1 {name=l33 lab=S}
-C {lab_pin.sym} 730 100 0 0 {name=l34 lab=CO}
+C {lab_pin.sym} 730 100 0 0 {name=l34 lab=nor_s}
 C {lab_pin.sym} 770 130 0 1 {name=l35 lab=VGND}
 C {lab_pin.sym} 770 100 0 1 {name=l36 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 -100 0 0 {name=M10 L=0.15 W=0.63 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 470 -130 0 1 {name=l37 lab=pu_aoi}
-C {lab_pin.sym} 430 -100 0 0 {name=l38 lab=CO}
+C {lab_pin.sym} 430 -100 0 0 {name=l38 lab=nor_s}
 C {lab_pin.sym} 470 -70 0 1 {name=l39 lab=S}
 C {lab_pin.sym} 470 -100 0 1 {name=l40 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=M11 L=0.15 W=0.63 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -64,6 +64,26 @@ C {lab_pin.sym} 770 -130 0 1 {name=l45 lab=VPWR}
 C {lab_pin.sym} 730 -100 0 0 {name=l46 lab=a_n}
 C {lab_pin.sym} 770 -70 0 1 {name=l47 lab=pu_aoi}
 C {lab_pin.sym} 770 -100 0 1 {name=l48 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 1 {name=l49 lab=nor_s}
+C {lab_pin.sym} 1080 100 0 0 {name=l50 lab=CI_N}
+C {lab_pin.sym} 1120 130 0 1 {name=l51 lab=VGND}
+C {lab_pin.sym} 1120 100 0 1 {name=l52 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 100 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1270 70 0 1 {name=l53 lab=nor_s}
+C {lab_pin.sym} 1230 100 0 0 {name=l54 lab=a_n}
+C {lab_pin.sym} 1270 130 0 1 {name=l55 lab=VGND}
+C {lab_pin.sym} 1270 100 0 1 {name=l56 lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -100 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1120 -130 0 1 {name=l57 lab=pu_nor_s}
+C {lab_pin.sym} 1080 -100 0 0 {name=l58 lab=CI_N}
+C {lab_pin.sym} 1120 -70 0 1 {name=l59 lab=nor_s}
+C {lab_pin.sym} 1120 -100 0 1 {name=l60 lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1250 -100 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1270 -130 0 1 {name=l61 lab=VPWR}
+C {lab_pin.sym} 1230 -100 0 0 {name=l62 lab=a_n}
+C {lab_pin.sym} 1270 -70 0 1 {name=l63 lab=pu_nor_s}
+C {lab_pin.sym} 1270 -100 0 1 {name=l64 lab=VPB}
 C {ipin.sym} -250 -160 0 0 {name=p1 lab=A}
 C {ipin.sym} -250 -120 0 0 {name=p2 lab=CI_N}
 C {opin.sym} 950 -80 0 0 {name=p3 lab=S}
