@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).parents[1]))
 from celldraw import GATE_LENGTH, N_BOTTOM, POLY_BOTTOM, POLY_TOP, P_TOP, Cell
 
 NAME = "sip_inc_1"
-WIDTH = 828
+WIDTH = 1104
 
 # magic units of 5 nm, y up from the bottom of the row
 N_NARROW_TOP = 131
@@ -17,78 +17,101 @@ P_WIDE_BOTTOM = 297
 POLY_JOG = 232
 
 # gate columns, left to right: nfet left x, pfet left x, wide nfet, pfet bottom
-#   A CI (nand2) | CI A CO_N (oai21) | xnor (inverter)
+#   A CI (carry nand2) | CI A (nand_s nand2) | CI A nand_s (oai21) | xnor (inverter)
 GATES = [
     (79, 79, True, P_NARROW_BOTTOM),
-    (163, 174, True, P_NAND_CI_BOTTOM),
-    (357, 357, False, P_NARROW_BOTTOM),
-    (441, 441, False, P_NARROW_BOTTOM),
-    (525, 525, False, P_NARROW_BOTTOM),
-    (719, 719, True, P_WIDE_BOTTOM),
+    (151, 174, True, P_NAND_CI_BOTTOM),
+    (341, 341, False, P_NARROW_BOTTOM),
+    (451, 451, False, P_NARROW_BOTTOM),
+    (639, 639, False, P_NARROW_BOTTOM),
+    (723, 723, False, P_NARROW_BOTTOM),
+    (807, 807, False, P_NARROW_BOTTOM),
+    (995, 995, True, P_WIDE_BOTTOM),
 ]
 
-# the nfets break after the nand2 and after the oai21, the pfets run through
-N_STRIPS = [(27, 245, True), (305, 607, False), (667, 801, True)]
-P_STRIPS = [(27, 801)]
+# the nfets break between the four logic gates, the pfets run through
+N_STRIPS = [(27, 233, True), (289, 533, False), (587, 889, False), (943, 1077, True)]
+P_STRIPS = [(27, 1077)]
 
-# a wide pfet keeps 0.25 um of its own width beside its gate (poly.7); the nand2's CI
-# pfet sits 0.055 um right of its nfet, jogging in the contact pad, so that its widening
-# clears the A gate's poly by 0.075 um (poly.4)
-P_WIDENINGS = [(124, 254, P_NAND_CI_BOTTOM), (669, 801, P_WIDE_BOTTOM)]
+# a wide pfet keeps 0.25 um of its own width beside its gate (poly.7). The carry's CI
+# gate jogs 0.115 um in its contact pad. Its pfet stays right so that the widening clears
+# the A gate's poly by 0.075 um (poly.4), and its nfet moves left so that the nand_s
+# strip starts early enough for twelve sites
+P_WIDENINGS = [(124, 254, P_NAND_CI_BOTTOM), (945, 1077, P_WIDE_BOTTOM)]
 
-NDIFFC = [(35, 59), (203, 59), (313, 59), (397, 59), (481, 75), (565, 75), (675, 59), (759, 59), (759, 127)]
-PDIFFC = [(35, 451), (119, 451), (313, 451), (481, 451), (675, 451), (759, 313), (759, 381), (759, 449)]
+NDIFFC = [
+    (35, 59), (191, 59), (297, 75), (491, 59), (595, 59), (679, 59), (763, 75), (847, 75),
+    (951, 59), (1035, 59), (1035, 127),
+]
+PDIFFC = [
+    (35, 451), (119, 451), (297, 451), (381, 451), (595, 451), (763, 451), (951, 451),
+    (1035, 313), (1035, 381), (1035, 449),
+]
 
-# the two CI gates meet in a poly bridge across the nfet break, under the CO_N riser;
-# the inverter's gate reaches its contact by an arm into the break after the oai21
-POLYCONT = [(65, 215), (161, 215), (439, 215), (523, 329), (607, 215)]
-BRIDGES = [(193, 199, 357, 265), (651, 199, 719, 265)]
+# the carry's CI reaches the nand_s nand2 by a poly bridge under the CO_N and nand_s
+# risers, and the oai21 by li1 from a contact on a tab of that gate, which keeps the li1
+# 0.17 um from the nand_s riser (li.3). The contact on the oai21's CI gate sits low so
+# that its npc merges with the npc hint (npc.2). The inverter's gate reaches its contact
+# by an arm into the nfet break after the oai21
+POLYCONT = [(65, 215), (161, 215), (365, 283), (449, 169), (617, 283), (721, 215), (805, 329), (889, 215)]
+BRIDGES = [(193, 199, 341, 265), (933, 199, 995, 265)]
 
 LOCALI = [
     # vgnd and vpwr
     (35, -17, 69, 109),
-    (397, -17, 431, 109),
-    (675, -17, 709, 109),
+    (491, -17, 525, 109),
+    (679, -17, 713, 109),
+    (951, -17, 985, 109),
     (35, 435, 69, 561),
-    (313, 435, 347, 561),
-    (675, 435, 709, 561),
+    (297, 435, 331, 561),
+    (595, 435, 629, 561),
+    (951, 435, 985, 561),
     # S
-    (743, 59, 809, 483),
-    # A at both of its gates, joined by the band
+    (1019, 59, 1085, 483),
+    # A at its three gates, joined by the band
     (65, 153, 99, 391),
-    (423, 215, 489, 264),
-    # CI
+    (433, 169, 499, 264),
+    (705, 215, 771, 264),
+    # CI: the chain pin, and the track from the nand_s nand2's gate tab to the oai21's gate
     (161, 153, 195, 391),
-    # CO_N: nfet drain, riser, pfet drain over the CI gate, and on to its oai21 gate
-    (187, 59, 253, 93),
+    (365, 267, 399, 333),
+    (365, 298, 667, 332),
+    (601, 283, 667, 317),
+    # CO_N: nfet drain, riser, pfet drain over the CI gate
+    (175, 59, 263, 93),
     (229, 59, 263, 485),
     (103, 451, 263, 485),
-    (229, 329, 557, 363),
-    (523, 313, 557, 379),
+    # nand_s: nfet drain, riser, pfet drain and on over the CI track to the oai21's gate
+    (297, 59, 331, 401),
+    (297, 367, 839, 401),
+    (381, 367, 415, 451),
+    (365, 451, 431, 485),
+    (805, 313, 839, 401),
     # pd_oai over the vgnd contact between its two drains
-    (297, 59, 363, 93),
-    (313, 59, 347, 177),
-    (313, 143, 515, 177),
-    (481, 59, 515, 177),
-    # xnor: nfet drain, riser, pfet drain over the CO_N gate, and the inverter's gate
-    (565, 59, 625, 125),
-    (591, 59, 625, 485),
-    (465, 451, 625, 485),
-    (591, 215, 657, 249),
+    (579, 59, 645, 93),
+    (595, 59, 629, 177),
+    (595, 143, 797, 177),
+    (763, 59, 797, 177),
+    # xnor: nfet drain, riser, pfet drain over the nand_s gate, and the inverter's gate
+    (847, 59, 907, 125),
+    (873, 59, 907, 485),
+    (747, 451, 907, 485),
+    (873, 215, 939, 249),
 ]
 
-# A crosses the cell in band met1: the CO_N riser joins an nfet drain to a pfet drain
-# between the two A gates, and poly cannot pass the CI gates between them
-BAND = (53, 224, 485, 270)
-BAND_VIAS = [(65, 230), (439, 230)]
+# A crosses the CI pin and the CO_N and nand_s risers in band met1, because li1 cannot
+# pass them and poly cannot pass the CI gates between the A gates
+BAND = (53, 224, 767, 270)
+BAND_VIAS = [(65, 230), (449, 230), (721, 230)]
 
 LABELS = [
     ("locali", (65, 153, 99, 187), "A", "port 1 nsew signal input"),
     ("locali", (161, 153, 195, 187), "CI", "port 2 nsew signal input"),
-    ("locali", (759, 153, 793, 187), "S", "port 3 nsew signal output"),
+    ("locali", (1035, 153, 1069, 187), "S", "port 3 nsew signal output"),
     ("locali", (229, 153, 263, 187), "CO_N", "port 4 nsew signal output"),
-    ("locali", (591, 289, 625, 323), "xnor", None),
-    ("locali", (313, 143, 347, 177), "pd_oai", None),
+    ("locali", (297, 153, 331, 187), "nand_s", None),
+    ("locali", (873, 289, 907, 323), "xnor", None),
+    ("locali", (595, 143, 629, 177), "pd_oai", None),
 ]
 
 
