@@ -12,10 +12,10 @@ module sip_inc_1 (A, CI, S, CO_N);
     assign CO_N = ~(A & CI);
 
     specify
-        (A => S) = (0.3296, 0.3339);
-        (CI => S) = (0.2610, 0.3469);
-        (A -=> CO_N) = (0.2183, 0.0844);
-        (CI -=> CO_N) = (0.1481, 0.0852);
+        (A => S) = (0.2994, 0.3338);
+        (CI => S) = (0.2740, 0.3477);
+        (A -=> CO_N) = (0.1838, 0.0726);
+        (CI -=> CO_N) = (0.1285, 0.0740);
     endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,10 @@ module sip_incb_1 (A, CI_N, S, CO);
     assign CO = (A & ~CI_N);
 
     specify
-        (A => S) = (0.3838, 0.2587);
-        (CI_N => S) = (0.2289, 0.1895);
-        (A +=> CO) = (0.2435, 0.2630);
-        (CI_N -=> CO) = (0.1891, 0.0953);
+        (A => S) = (0.4007, 0.3350);
+        (CI_N => S) = (0.2145, 0.2704);
+        (A +=> CO) = (0.2271, 0.2927);
+        (CI_N -=> CO) = (0.1562, 0.0828);
     endspecify
 endmodule
 `endcelldefine
