@@ -55,7 +55,7 @@ Flow settings
 Results
 -------
 
-The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of 9a8a303, after the redraw of the incrementer pair, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
+The figures below are from the ``make block`` stage of ``.ci/run`` on a clean clone of bcaadca, after the incrementer pair took a second copy of its carry gate for its sum, run on 2026-12-20 on 8 cores. They are read from the flow's ``6_report.json`` and ``6_finish.rpt``, from the detailed router's log and from the sign-off's ``report.json``.
 
 .. list-table::
    :header-rows: 1
@@ -65,26 +65,26 @@ The figures below are from the ``make block`` stage of ``.ci/run`` on a clean cl
    * - instances, without fill
      - 57: 34 row cells of the library (five sip_maj3i_1, one sip_maj3i_2, six sip_sumi_1, three each of sip_cbuf_2 and sip_cbuf_4 and four of each other cell), 9 inv_1 and 14 taps
    * - fill instances
-     - 118
+     - 114
    * - orientation of the library's cells
-     - 14 in R0 and 20 in MX
+     - 17 in R0 and 17 in MX
    * - cell area
-     - 372.9 um2 (321.6 um2 of the library's cells, 33.8 um2 of inv_1, 17.5 um2 of taps)
+     - 402.9 um2 (351.6 um2 of the library's cells, 33.8 um2 of inv_1, 17.5 um2 of taps)
    * - core area
      - 1126.1 um2
    * - utilisation
-     - 33.1%
+     - 35.8%
    * - wire length
-     - 881 um (met1 263 um, met2 484 um, met3 134 um), 286 vias
+     - 820 um (met1 207 um, met2 448 um, met3 163 um), 304 vias
    * - detailed routing violations
      - 0
    * - worst setup slack
-     - 4.01 ns, from ``add_b[0]`` to ``add_s[5]`` through the six adder rows (1.99 ns after the 2 ns input delay)
+     - 4.02 ns, from ``add_b[0]`` to ``add_s[5]`` through the six adder rows (1.98 ns after the 2 ns input delay)
    * - worst hold slack
-     - 4.11 ns
+     - 4.10 ns
    * - sign-off ``routed``
-     - 12 of 12 items. Each of the nine drawn row cells is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 362 devices.
+     - 12 of 12 items. Each of the nine drawn row cells is used as now drawn, Magic's DRC and the KLayout deck find no violation, and LVS matches 394 devices.
 
-Earlier runs of the same stage: with the four central cells alone (ad4084d) the block had 38 instances, 227.7 um2 of cells, 517 um of wire and a worst setup slack of 3.56 ns; with a carry chain of sip_maj3i_1 and sip_maj3i_2 (0106053) 42 instances, 254.0 um2, 583 um and 3.52 ns; with the adder bits (b0650f2) 51 instances, 332.8 um2, 702 um and 3.52 ns, each worst path from ``inc_ci`` to ``inc_co``; and with sip_priob_1 and the repeaters but the incrementer pair as first drawn (707e691) 57 instances, 387.9 um2, 839 um and 3.46 ns, from ``inc_a[0]`` to ``inc_co``. The redrawn incrementer pair took the worst path off the incrementer.
+Earlier runs of the same stage: with the incrementer pair whose sum stages read the carry outputs (9a8a303) 57 instances, 372.9 um2, 881 um and 4.01 ns on the same adder path; with the four central cells alone (ad4084d) the block had 38 instances, 227.7 um2 of cells, 517 um of wire and a worst setup slack of 3.56 ns; with a carry chain of sip_maj3i_1 and sip_maj3i_2 (0106053) 42 instances, 254.0 um2, 583 um and 3.52 ns; with the adder bits (b0650f2) 51 instances, 332.8 um2, 702 um and 3.52 ns, each worst path from ``inc_ci`` to ``inc_co``; and with sip_priob_1 and the repeaters but the incrementer pair as first drawn (707e691) 57 instances, 387.9 um2, 839 um and 3.46 ns, from ``inc_a[0]`` to ``inc_co``. The redrawn incrementer pair took the worst path off the incrementer.
 
 The slack comes from OpenSTA in the flow, at the typical corner only, with the parasitics that the flow estimates. The sign-off does not judge the block's timing, antennas or density.

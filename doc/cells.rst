@@ -17,7 +17,7 @@ Every cell is sized by logical effort from the calibration's Cg, Rn and Rp for i
 Area
 ----
 
-The areas below are the figures ``sip_prio_1.area_um2``, ``sip_priob_1.area_um2``, ``sip_cbuf_2.area_um2`` and ``sip_cbuf_4.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 707e691 (2026-12-20), ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 48f4947 (2026-12-20), ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), and ``sip_sumi_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of b0650f2 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
+The areas below are the figures ``sip_prio_1.area_um2``, ``sip_priob_1.area_um2``, ``sip_cbuf_2.area_um2`` and ``sip_cbuf_4.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 707e691 (2026-12-20), ``sip_inc_1.area_um2`` and ``sip_incb_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of bcaadca (2026-12-20), ``sip_maj3i_1.area_um2`` and ``sip_maj3i_2.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of 0106053 (2026-12-20), and ``sip_sumi_1.area_um2`` of the sign-off of ``.ci/run`` on a clean clone of b0650f2 (2026-12-20), on the layouts that this page describes. The kit's areas are read from the sizes in its LEF.
 
 .. list-table::
    :header-rows: 1
@@ -79,35 +79,35 @@ The areas below are the figures ``sip_prio_1.area_um2``, ``sip_priob_1.area_um2`
      - 6.26
      - 1.00
    * - sip_inc_1
-     - 9
-     - 4.14
-     - 11.26
+     - 12
+     - 5.52
+     - 15.01
      - sky130_fd_sc_hd__ha_1 (4.60 um)
      - 12.51
-     - 0.90
+     - 1.20
    * - sip_inc_1
-     - 9
-     - 4.14
-     - 11.26
+     - 12
+     - 5.52
+     - 15.01
      - sky130_fd_sc_hd__xor2_1 (3.22 um) with nand2_1 (1.38 um)
      - 12.51
-     - 0.90
+     - 1.20
    * - sip_incb_1
-     - 9
-     - 4.14
-     - 11.26
+     - 12
+     - 5.52
+     - 15.01
      - sky130_fd_sc_hd__ha_1 (4.60 um)
      - 12.51
-     - 0.90
+     - 1.20
    * - sip_incb_1
-     - 9
-     - 4.14
-     - 11.26
+     - 12
+     - 5.52
+     - 15.01
      - sky130_fd_sc_hd__xnor2_1 (3.22 um) with nor2b_1 (2.30 um)
      - 15.01
-     - 0.75
+     - 1.00
 
-The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, sip_maj3i_2 has the area of the kit's pair at twice the drive, sip_maj3i_1 with sip_sumi_1 (24 devices) has the area of fa_1 (28 devices), and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has twelve devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes 0.90 times the area of either. sip_incb_1 has twelve devices and takes 0.90 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and 0.75 times that of xnor2_1 with nor2b_1, the kit's pair of the same functions. xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
+The kit's pair for sip_maj3i_1 has 16 devices (12 of 0.42 um, and 0.65/1.0 um in each output stage) against ten, sip_maj3i_2 has the area of the kit's pair at twice the drive, sip_maj3i_1 with sip_sumi_1 (24 devices) has the area of fa_1 (28 devices), and the pair for sip_prio_1 has ten devices against ten. sip_inc_1 has 16 devices against the 14 of ha_1 and of xor2_1 with nand2_1, and takes 1.20 times the area of either. sip_incb_1 has 16 devices and takes 1.20 times the area of ha_1 (which gives neither its CO nor the polarity of its S) and the area of xnor2_1 with nor2b_1, the kit's pair of the same functions. Each of the two carries a second copy of its carry gate for its sum, so that the delay of S does not depend on the load of the carry output (see the sections of the two cells), and that copy costs each cell three sites. xor2_1 with nand2_1 takes the same 12.51 um2 as ha_1. Delay, energy and leakage beside the kit's are in the next two sections.
 
 Characterisation
 ----------------
@@ -617,9 +617,9 @@ sip_cbuf_2 and sip_cbuf_4 are set beside inv_2 and inv_4, whose devices they hav
      - 9.250
      - 8.973
 
-The tables of sip_inc_1 and sip_incb_1 below are the output of ``sipitch datasheet`` on the Liberty of 48f4947 (2026-12-20), which redrew both cells. S is set beside the SUM of ha_1 and the X of xor2_1, and CO_N beside the COUT of ha_1 and the Y of nand2_1. COUT is the true carry, so its fall stands beside the rise of CO_N and its rise beside the fall of CO_N, in the rows of CO_N. The kit states each input to an exclusive or as two timing groups, one of each sense, and each figure takes the slower of the two, as the characterisation here takes the slower side state of its one non-unate arc.
+The tables of sip_inc_1 and sip_incb_1 below are the output of ``sipitch datasheet`` on the Liberty of bcaadca (2026-12-20), which gave each cell a second copy of its carry gate for its sum. S is set beside the SUM of ha_1 and the X of xor2_1, and CO_N beside the COUT of ha_1 and the Y of nand2_1. COUT is the true carry, so its fall stands beside the rise of CO_N and its rise beside the fall of CO_N, in the rows of CO_N. The kit states each input to an exclusive or as two timing groups, one of each sense, and each figure takes the slower of the two, as the characterisation here takes the slower side state of its one non-unate arc.
 
-Beside ha_1, sip_inc_1 takes 0.73 to 1.00 times the delay of its rising edges and 0.52 to 1.07 times of its falling ones at tt, and 0.42 to 0.84 times at ss. Its CO_N has no buffer, so its transitions reach 4.2 times those of COUT. Beside xor2_1 with nand2_1, whose 0.65/1.0 um devices in single gates have no internal stage, it takes 0.85 to 2.6 times the delay and loads each input with about half the capacitance. An edge of A or CI switches S and CO_N together, and the energy of the event appears in the tables of both outputs, so each energy row here holds the whole cell's event against one kit output's.
+Beside ha_1, sip_inc_1 takes 0.64 to 0.89 times the delay of its rising edges and 0.45 to 1.07 times of its falling ones at tt, and 0.37 to 0.84 times at ss. Its CO_N has no buffer, so its transitions reach 3.3 times those of COUT. Its inputs load 1.7 to 1.8 times ha_1's pins, because each of them drives a second NAND2. Beside xor2_1 with nand2_1, whose 0.65/1.0 um devices in single gates have no internal stage, it takes 0.76 to 2.2 times the delay and loads each input with about three quarters of the capacitance. An edge of A or CI switches S and CO_N together, and the energy of the event appears in the tables of both outputs, so each energy row here holds the whole cell's event against one kit output's.
 
 Beside sky130_fd_sc_hd__ha_1:
 
@@ -632,39 +632,39 @@ Beside sky130_fd_sc_hd__ha_1:
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 313.7
+     - 283.4
      - 319.0
-     - 492.6
+     - 440.0
      - 600.7
    * - A to S cell_fall (ps)
      - 320.2
      - 329.7
-     - 518.8
+     - 519.0
      - 685.2
    * - A to S rise_transition (ps)
-     - 73.3
+     - 73.2
      - 60.0
-     - 105.9
+     - 105.8
      - 102.0
    * - A to S fall_transition (ps)
-     - 66.1
+     - 66.3
      - 64.0
      - 103.3
      - 129.2
    * - A to S rise plus fall energy (fJ)
-     - 28.40
+     - 31.40
      - 13.95
-     - 22.92
+     - 25.43
      - 9.13
    * - CI to S cell_rise (ps)
-     - 245.1
+     - 258.2
      - 314.7
-     - 364.0
+     - 399.5
      - 593.6
    * - CI to S cell_fall (ps)
-     - 333.3
+     - 334.0
      - 311.3
-     - 544.0
+     - 545.5
      - 647.6
    * - CI to S rise_transition (ps)
      - 72.9
@@ -672,84 +672,84 @@ Beside sky130_fd_sc_hd__ha_1:
      - 105.3
      - 104.2
    * - CI to S fall_transition (ps)
-     - 66.2
+     - 66.3
      - 64.3
-     - 103.2
+     - 103.5
      - 129.6
    * - CI to S rise plus fall energy (fJ)
-     - 27.45
+     - 29.84
      - 14.04
-     - 22.19
+     - 24.26
      - 9.15
    * - A to CO_N cell_rise (ps)
-     - 236.2
+     - 201.5
      - 236.4
-     - 352.4
+     - 297.0
      - 447.5
    * - A to CO_N cell_fall (ps)
-     - 90.1
+     - 78.5
      - 173.0
-     - 132.1
+     - 115.2
      - 312.3
    * - A to CO_N rise_transition (ps)
-     - 225.3
+     - 177.7
      - 53.2
-     - 349.9
+     - 281.6
      - 102.9
    * - A to CO_N fall_transition (ps)
-     - 64.7
+     - 54.9
      - 68.5
-     - 98.6
+     - 81.2
      - 114.1
    * - A to CO_N rise plus fall energy (fJ)
-     - 35.28
+     - 41.31
      - 14.54
-     - 28.44
+     - 33.53
      - 9.43
    * - CI to CO_N cell_rise (ps)
-     - 160.1
+     - 140.2
      - 219.6
-     - 212.5
+     - 184.6
      - 417.6
    * - CI to CO_N cell_fall (ps)
-     - 91.0
+     - 80.3
      - 172.9
-     - 128.8
+     - 114.6
      - 304.1
    * - CI to CO_N rise_transition (ps)
-     - 136.6
+     - 107.9
      - 50.9
-     - 193.9
+     - 154.2
      - 100.5
    * - CI to CO_N fall_transition (ps)
-     - 69.3
+     - 60.6
      - 68.6
-     - 99.7
+     - 83.2
      - 114.1
    * - CI to CO_N rise plus fall energy (fJ)
-     - 30.95
+     - 35.38
      - 14.57
-     - 25.13
+     - 28.99
      - 9.42
    * - leakage (pW)
-     - 6.34
+     - 8.39
      - 7.81
-     - 13.37
+     - 15.80
      - 9258.79
    * - area (um2)
-     - 11.261
+     - 15.014
      - 12.512
-     - 11.261
+     - 15.014
      - 12.512
    * - A capacitance (fF)
-     - 3.521
+     - 5.151
      - 3.026
-     - 3.430
+     - 5.013
      - 2.904
    * - CI capacitance (fF)
-     - 3.413
+     - 5.083
      - 2.838
-     - 3.328
+     - 4.967
      - 2.742
 
 Beside sky130_fd_sc_hd__xor2_1 (S) with nand2_1 (CO_N):
@@ -763,39 +763,39 @@ Beside sky130_fd_sc_hd__xor2_1 (S) with nand2_1 (CO_N):
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 313.7
+     - 283.4
      - 203.5
-     - 492.6
+     - 440.0
      - 311.5
    * - A to S cell_fall (ps)
      - 320.2
      - 195.1
-     - 518.8
+     - 519.0
      - 332.4
    * - A to S rise_transition (ps)
-     - 73.3
+     - 73.2
      - 154.7
-     - 105.9
+     - 105.8
      - 253.0
    * - A to S fall_transition (ps)
-     - 66.1
+     - 66.3
      - 60.8
      - 103.3
      - 125.1
    * - A to S rise plus fall energy (fJ)
-     - 28.40
+     - 31.40
      - 16.52
-     - 22.92
+     - 25.43
      - 13.90
    * - CI to S cell_rise (ps)
-     - 245.1
+     - 258.2
      - 182.7
-     - 364.0
+     - 399.5
      - 312.6
    * - CI to S cell_fall (ps)
-     - 333.3
+     - 334.0
      - 176.4
-     - 544.0
+     - 545.5
      - 301.6
    * - CI to S rise_transition (ps)
      - 72.9
@@ -803,87 +803,87 @@ Beside sky130_fd_sc_hd__xor2_1 (S) with nand2_1 (CO_N):
      - 105.3
      - 253.1
    * - CI to S fall_transition (ps)
-     - 66.2
+     - 66.3
      - 64.5
-     - 103.2
+     - 103.5
      - 126.0
    * - CI to S rise plus fall energy (fJ)
-     - 27.45
+     - 29.84
      - 14.54
-     - 22.19
+     - 24.26
      - 12.52
    * - A to CO_N cell_rise (ps)
-     - 236.2
+     - 201.5
      - 101.3
-     - 352.4
+     - 297.0
      - 135.9
    * - A to CO_N cell_fall (ps)
-     - 90.1
+     - 78.5
      - 79.0
-     - 132.1
+     - 115.2
      - 143.6
    * - A to CO_N rise_transition (ps)
-     - 225.3
+     - 177.7
      - 66.8
-     - 349.9
+     - 281.6
      - 97.7
    * - A to CO_N fall_transition (ps)
-     - 64.7
+     - 54.9
      - 58.3
-     - 98.6
+     - 81.2
      - 108.4
    * - A to CO_N rise plus fall energy (fJ)
-     - 35.28
+     - 41.31
      - 5.18
-     - 28.44
+     - 33.53
      - 4.85
    * - CI to CO_N cell_rise (ps)
-     - 160.1
+     - 140.2
      - 109.8
-     - 212.5
+     - 184.6
      - 146.9
    * - CI to CO_N cell_fall (ps)
-     - 91.0
+     - 80.3
      - 80.9
-     - 128.8
+     - 114.6
      - 151.8
    * - CI to CO_N rise_transition (ps)
-     - 136.6
+     - 107.9
      - 70.5
-     - 193.9
+     - 154.2
      - 104.8
    * - CI to CO_N fall_transition (ps)
-     - 69.3
+     - 60.6
      - 52.8
-     - 99.7
+     - 83.2
      - 106.3
    * - CI to CO_N rise plus fall energy (fJ)
-     - 30.95
+     - 35.38
      - 8.66
-     - 25.13
+     - 28.99
      - 7.39
    * - leakage (pW)
-     - 6.34
+     - 8.39
      - 6.40
-     - 13.37
+     - 15.80
      - 6962.90
    * - area (um2)
-     - 11.261
+     - 15.014
      - 12.512
-     - 11.261
+     - 15.014
      - 12.512
    * - A capacitance (fF)
-     - 3.521
+     - 5.151
      - 6.692
-     - 3.430
+     - 5.013
      - 6.727
    * - CI capacitance (fF)
-     - 3.413
+     - 5.083
      - 6.663
-     - 3.328
+     - 4.967
      - 6.709
 
-sip_incb_1's S and CO are set beside xnor2_1 and nor2b_1, which give the same functions, and S also beside the SUM of ha_1, which is its complement. ha_1 has no output for A & !CI_N. Beside xnor2_1 and nor2b_1, sip_incb_1 takes 1.1 to 2.0 times the delay at both corners, the larger ratios on the arcs from A, which pass the inverter, the NOR2 and the AOI21; the carry arc from CI_N to CO takes 1.1 to 1.4 times nor2b_1's at 5 fF. Its inputs load 0.28 to 0.53 times the kit's pins.
+sip_incb_1's S and CO are set beside xnor2_1 and nor2b_1, which give the same functions, and S also beside the SUM of ha_1, which is its complement. ha_1 has no output for A & !CI_N. Beside xnor2_1 and nor2b_1, sip_incb_1 takes 0.89 to 2.2 times the delay at both corners, the larger ratios on the arcs to S, which pass the inverter, the copy of the NOR2 and the AOI21. The carry arc from CI_N to CO takes 0.89 to 1.19 times nor2b_1's at 5 fF. Its inputs load 0.28 to 0.74 times the kit's pins.
 
 Beside sky130_fd_sc_hd__xnor2_1 (S) with nor2b_1 (CO):
 
@@ -896,124 +896,124 @@ Beside sky130_fd_sc_hd__xnor2_1 (S) with nor2b_1 (CO):
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 418.1
+     - 435.0
      - 208.9
-     - 648.3
+     - 677.0
      - 318.3
    * - A to S cell_fall (ps)
-     - 272.1
+     - 346.6
      - 167.5
-     - 437.6
+     - 586.4
      - 263.7
    * - A to S rise_transition (ps)
-     - 232.6
+     - 232.8
      - 163.1
-     - 342.5
+     - 343.1
      - 266.0
    * - A to S fall_transition (ps)
-     - 90.9
+     - 95.2
      - 62.5
-     - 161.7
+     - 168.2
      - 125.3
    * - A to S rise plus fall energy (fJ)
-     - 34.23
+     - 42.56
      - 25.37
-     - 27.51
+     - 34.06
      - 20.75
    * - CI_N to S cell_rise (ps)
-     - 262.7
+     - 248.3
      - 190.3
-     - 397.5
+     - 377.3
      - 288.7
    * - CI_N to S cell_fall (ps)
-     - 199.0
+     - 281.9
      - 163.6
-     - 293.4
+     - 469.3
      - 252.4
    * - CI_N to S rise_transition (ps)
-     - 232.4
+     - 232.8
      - 162.9
-     - 342.6
+     - 343.0
      - 266.0
    * - CI_N to S fall_transition (ps)
-     - 88.1
+     - 88.3
      - 62.0
-     - 151.1
+     - 151.3
      - 126.7
    * - CI_N to S rise plus fall energy (fJ)
-     - 15.87
+     - 18.41
      - 24.91
-     - 13.16
+     - 15.29
      - 20.31
    * - A to CO cell_rise (ps)
-     - 249.2
+     - 232.7
      - 170.8
-     - 365.2
+     - 344.1
      - 286.2
    * - A to CO cell_fall (ps)
-     - 265.2
+     - 295.3
      - 170.4
-     - 414.2
+     - 466.2
      - 304.6
    * - A to CO rise_transition (ps)
-     - 192.5
+     - 145.0
      - 123.5
-     - 275.9
+     - 209.6
      - 207.0
    * - A to CO fall_transition (ps)
      - 82.0
      - 42.7
-     - 135.2
+     - 134.2
      - 83.1
    * - A to CO rise plus fall energy (fJ)
-     - 41.05
+     - 53.03
      - 8.83
-     - 33.04
+     - 42.57
      - 7.83
    * - CI_N to CO cell_rise (ps)
-     - 194.7
+     - 161.8
      - 160.1
-     - 265.6
+     - 218.6
      - 246.4
    * - CI_N to CO cell_fall (ps)
-     - 97.3
+     - 84.9
      - 71.2
-     - 139.2
+     - 121.5
      - 112.8
    * - CI_N to CO rise_transition (ps)
-     - 192.1
+     - 144.5
      - 124.0
-     - 275.6
+     - 208.7
      - 207.5
    * - CI_N to CO fall_transition (ps)
-     - 65.5
+     - 57.3
      - 48.3
-     - 96.9
+     - 79.7
      - 68.1
    * - CI_N to CO rise plus fall energy (fJ)
-     - 22.42
+     - 26.51
      - 10.43
-     - 18.43
+     - 22.00
      - 8.96
    * - leakage (pW)
-     - 4.24
+     - 6.33
      - 4.25
-     - 9.40
+     - 11.86
      - 6958.35
    * - area (um2)
-     - 11.261
      - 15.014
-     - 11.261
+     - 15.014
+     - 15.014
      - 15.014
    * - A capacitance (fF)
-     - 1.704
+     - 1.702
      - 5.998
-     - 1.658
+     - 1.655
      - 5.853
    * - CI_N capacitance (fF)
-     - 3.661
+     - 5.150
      - 6.929
-     - 3.608
+     - 5.063
      - 6.824
 
 Beside sky130_fd_sc_hd__ha_1 (its SUM is the complement of S):
@@ -1027,74 +1027,74 @@ Beside sky130_fd_sc_hd__ha_1 (its SUM is the complement of S):
      - ss sipitch
      - ss kit
    * - A to S cell_rise (ps)
-     - 418.1
+     - 435.0
      - 329.7
-     - 648.3
+     - 677.0
      - 685.2
    * - A to S cell_fall (ps)
-     - 272.1
+     - 346.6
      - 319.0
-     - 437.6
+     - 586.4
      - 600.7
    * - A to S rise_transition (ps)
-     - 232.6
+     - 232.8
      - 64.0
-     - 342.5
+     - 343.1
      - 129.2
    * - A to S fall_transition (ps)
-     - 90.9
+     - 95.2
      - 60.0
-     - 161.7
+     - 168.2
      - 102.0
    * - A to S rise plus fall energy (fJ)
-     - 34.23
+     - 42.56
      - 13.95
-     - 27.51
+     - 34.06
      - 9.13
    * - CI_N to S cell_rise (ps)
-     - 262.7
+     - 248.3
      - 311.3
-     - 397.5
+     - 377.3
      - 647.6
    * - CI_N to S cell_fall (ps)
-     - 199.0
+     - 281.9
      - 314.7
-     - 293.4
+     - 469.3
      - 593.6
    * - CI_N to S rise_transition (ps)
-     - 232.4
+     - 232.8
      - 64.3
-     - 342.6
+     - 343.0
      - 129.6
    * - CI_N to S fall_transition (ps)
-     - 88.1
+     - 88.3
      - 61.1
-     - 151.1
+     - 151.3
      - 104.2
    * - CI_N to S rise plus fall energy (fJ)
-     - 15.87
+     - 18.41
      - 14.04
-     - 13.16
+     - 15.29
      - 9.15
    * - leakage (pW)
-     - 4.24
+     - 6.33
      - 7.81
-     - 9.40
+     - 11.86
      - 9258.79
    * - area (um2)
-     - 11.261
+     - 15.014
      - 12.512
-     - 11.261
+     - 15.014
      - 12.512
    * - A capacitance (fF)
-     - 1.704
+     - 1.702
      - 3.026
-     - 1.658
+     - 1.655
      - 2.904
    * - CI_N capacitance (fF)
-     - 3.661
+     - 5.150
      - 2.838
-     - 3.608
+     - 5.063
      - 2.742
 
 The kit's ss_100C_1v60 Liberty gives about a thousand times the leakage of its tt_025C_1v80 Liberty, while the same ngspice models give pW at both corners for the cells here. A single ngspice run of the kit's own maj3_1 and inv_1 netlists from ``libs.ref/sky130_fd_sc_hd/spice`` with these models at ss_100C_1v60 and a gmin of 1e-15 S (2026-12-20, outside ``make``) gave 5.8 and 7.9 pW in two input states, against 7.7 nW in the kit's Liberty. The leakage comparison at ss is therefore one of models, not of cells.
@@ -2193,26 +2193,28 @@ One even row of the incrementer. S = A ^ CI and CO_N = !(A & CI). The carry ente
      - Other mcon sites outside the band
    * - A
      - input
-     - 1.91
+     - 2.75
      -
      - x 0.41 at y = 0.85 and 1.87 um
    * - CI
      - input
-     - 2.12
+     - 2.96
      - 0.89, 0.89
      -
    * - S
      - output
      -
      -
-     - x 3.80 to 3.96 at y = 0.51, 0.85, 1.87 and 2.21 um (met1 track 3.91)
+     - x 5.18 to 5.34 at y = 0.51, 0.85, 1.87 and 2.21 um (met1 track 5.27)
    * - CO_N
      - output
      -
      - 1.23, 1.23
      - also at y = 0.51 and 2.21 um
 
-The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives xnor = !((A | CI) & CO_N), the exclusive nor of A and CI, and an inverter gives S. CI, the late input of the carry chain, drives the NAND2's nFET next to CO_N, so that a rising CI does not have to move the inner node pd_nand as well. This is the netlist of sky130_fd_sc_hd__ha_1 without the inverter that gives its COUT.
+The circuit has four gates: a NAND2 gives CO_N, a second NAND2 of the same inputs gives nand_s, an OAI21 gives xnor = !((A | CI) & nand_s), the exclusive nor of A and CI, and an inverter gives S. CI, the late input of the carry chain, drives the NAND2's nFET next to CO_N, so that a rising CI does not have to move the inner node pd_nand as well.
+
+The OAI21 reads nand_s and not the CO_N pin. In the incrementer CO_N always drives the next row, and an NLDM arc of S is indexed by the load of S alone, so an S stage that read CO_N would be slower in the stack than its Liberty table says. With the cell drawn before, whose OAI21 read CO_N, the ``inc_side_load`` bench of the sign-off (``sipitch side-load``, run by ``signoff sim`` on f6454b6, 2026-12-20) found CI to S rising 1.30 times the Liberty at tt with CO_N at its load in the stack (4.2 fF) and 3.2 times with CO_N at its max_capacitance, which would make static timing of the incrementer optimistic. The bench times every arc of S at seven loads of S with CO_N at 0.5 fF, at its load in the stack (the next row's CI_N from the committed Liberty and 0.5 fF of track) and at its max_capacitance, and holds the Liberty to 5% or 2 ps. On the cell described here it found no entry off by more than 2.0% at either corner in the sign-off of ``.ci/run`` on a clean clone of bcaadca.
 
 .. list-table::
    :header-rows: 1
@@ -2246,7 +2248,7 @@ The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives xnor = !((A | CI
      - nfet_01v8
      - 0.42
      - 0.15
-     - xnor, CO_N, pd_oai
+     - xnor, nand_s, pd_oai
    * - M6
      - nfet_01v8
      - 0.42
@@ -2261,7 +2263,7 @@ The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives xnor = !((A | CI
      - pfet_01v8_hvt
      - 0.42
      - 0.15
-     - VPWR, CO_N, xnor
+     - VPWR, nand_s, xnor
    * - M9
      - pfet_01v8_hvt
      - 0.42
@@ -2282,14 +2284,36 @@ The circuit has three gates: a NAND2 gives CO_N, an OAI21 gives xnor = !((A | CI
      - 1.00
      - 0.15
      - VPWR, xnor, S
+   * - M13
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - nand_s, CI, pd_nand_s
+   * - M14
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - pd_nand_s, A, VGND
+   * - M15
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - VPWR, A, nand_s
+   * - M16
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - VPWR, CI, nand_s
 
 
 Sizing
 ~~~~~~
 
-CO_N drives the next row's CI_N of sip_incb_1 (3.66 fF in its Liberty) and one row of track, about 4.2 fF, and the carry's two edges alternate from row to row. A carry rising at sip_inc_1's CI falls through its two series nFETs and rises at sip_incb_1's CO through that cell's two series 1.0 um pFETs; a falling carry rises through sip_inc_1's one CI pFET and falls through sip_incb_1's one CI_N nFET. With both 0.65 um NAND2 nFETs (12.2 kOhm at tt) and the 25.5 kOhm of sip_incb_1's pull-up, the first pair of rows takes 37.7 kOhm of drive. The CI pFET sets the second. At 0.42 um (with sip_incb_1's 0.42 um CI_N nFET, 39.9 kOhm) the falling edge was the slower one: in a run of ``make carry`` on the cell drawn with it (2026-12-20, 9ff395e), the 16-bit chain took 2385 ps falling against 2009 ps rising at tt. A second run of the same bench with only that device set to 0.63 um in the extracted netlist gave 1882 and 2066 ps, and the cell was drawn so (29.7 kOhm). A wider pFET would speed the falling edge further but load every row's carry with more gate while the rising edge, which no single-finger pFET can shorten, stays the slower. The OAI21 (0.42 um) and the inverter (0.65 and 1.0 um, as in ha_1) are off the carry path.
+CO_N drives the next row's CI_N of sip_incb_1 (5.15 fF in its Liberty) and one row of track, about 5.6 fF, and the carry's two edges alternate from row to row. A carry rising at sip_inc_1's CI falls through its two series nFETs and rises at sip_incb_1's CO through that cell's two series 1.0 um pFETs; a falling carry rises through sip_inc_1's one CI pFET and falls through sip_incb_1's one CI_N nFET. With both 0.65 um NAND2 nFETs (12.2 kOhm at tt) and the 25.5 kOhm of sip_incb_1's pull-up, the first pair of rows takes 37.7 kOhm of drive. The CI pFET sets the second. At 0.42 um (with sip_incb_1's 0.42 um CI_N nFET, 39.9 kOhm) the falling edge was the slower one: in a run of ``make carry`` on the cell drawn with it (2026-12-20, 9ff395e), the 16-bit chain took 2385 ps falling against 2009 ps rising at tt. A second run of the same bench with only that device set to 0.63 um in the extracted netlist gave 1882 and 2066 ps, and the cell was drawn so (29.7 kOhm). A wider pFET would speed the falling edge further but load every row's carry with more gate while the rising edge, which no single-finger pFET can shorten, stays the slower. The OAI21 (0.42 um) and the inverter (0.65 and 1.0 um, as in ha_1) are off the carry path. The second NAND2 drives only the two nand_s gates of the OAI21, so it takes the narrowest devices (0.42 um). In the stack each chain net keeps about the gate it had. On the net into CI, the copy's 0.84 um of CI gate takes the place of the 1.05 um of sip_incb_1's AOI21 that read CO. On the net out of CO_N, the OAI21's 0.84 um of CO_N gate is gone and sip_incb_1's second NOR2 adds 0.84 um of CI_N gate. The pins now hold the copies' gates, and the outputs carry less of their own.
 
-``sipitch effort sip_inc_1 sip_incb_1``, run on 2026-12-20 in the working tree with the cells of commit 48f4947, gives at tt (τ = 18.6 ps):
+The carry chain figures in the sizing above were measured on the cell drawn before this change. The chain of the cells described here is in the section on the incrementer's carry chain.
+
+``sipitch effort sip_inc_1 sip_incb_1``, run on 2026-12-20 in the working tree with the cells of commit bcaadca, gives at tt (τ = 18.6 ps):
 
 .. list-table::
    :header-rows: 1
@@ -2301,26 +2325,26 @@ CO_N drives the next row's CI_N of sip_incb_1 (3.66 fF in its Liberty) and one r
      - g fall
    * - A
      - CO_N
-     - 2.12
-     - 3.47
-     - 1.39
+     - 3.06
+     - 5.00
+     - 2.01
    * - CI
      - CO_N
-     - 2.36
-     - 2.57
-     - 1.55
+     - 3.29
+     - 3.59
+     - 2.16
    * - A
      - S
-     - 2.12
-     - 3.47
-     - 6.94
+     - 3.06
+     - 5.00
+     - 9.99
    * - CI
      - S
-     - 2.36
-     - 2.57
-     - 7.70
+     - 3.29
+     - 5.38
+     - 10.75
 
-CO_N carries 1.57 fF of its own at tt (p = 2.57 rising and 1.03 falling, from the worst arc of A). g and p for S are those of the stage that each pin switches first, the NAND2 or the OAI21. At 4.2 fF and 0.122 ns, from the committed Liberty (``sipitch datasheet sip_inc_1 --load 0.0042`` on the Liberty of 48f4947, 2026-12-20), the prediction, and ha_1's COUT and nand2_1's Y from the kit's Liberty (COUT is the true carry, so its fall stands beside the rise of CO_N):
+CO_N carries 1.07 fF of its own at tt (p = 1.74 rising and 0.70 falling, from the worst arc of A), against 1.57 fF when the OAI21 read it. g and p for S are those of the stage that each pin switches first, a NAND2 or the OAI21. The logical efforts are those of one gate's devices over the whole pin capacitance, which now holds the second NAND2, so they are higher than those of the cell drawn before (3.47 and 1.39 from A to CO_N). At 5.6 fF and 0.122 ns, from the committed Liberty (``sipitch datasheet sip_inc_1 --load 0.0056`` on the Liberty of bcaadca, 2026-12-20), the prediction (``sipitch effort sip_inc_1 --load 5.6``), and ha_1's COUT and nand2_1's Y from the kit's Liberty (COUT is the true carry, so its fall stands beside the rise of CO_N):
 
 .. list-table::
    :header-rows: 1
@@ -2333,28 +2357,30 @@ CO_N carries 1.57 fF of its own at tt (p = 2.57 rising and 1.03 falling, from th
      - Liberty ss (ps)
      - predicted ss (ps)
    * - CI rising, CO_N falling
-     - 86.3
-     - 81.9
-     - 167.1
-     - 76.3
-     - 121.6
-     - 126.1
+     - 84.1
+     - 81.4
+     - 177.3
+     - 84.4
+     - 119.9
+     - 126.4
    * - CI falling, CO_N rising
-     - 150.5
-     - 135.9
-     - 215.2
-     - 104.8
-     - 198.5
-     - 184.9
+     - 147.3
+     - 135.1
+     - 222.8
+     - 113.5
+     - 194.9
+     - 185.3
 
 Layout
 ~~~~~~
 
-Nine sites (4.14 um), one fewer than the landed cell and ha_1. The gate columns are A and CI (the NAND2), CI, A and CO_N (the OAI21) and xnor (the inverter), with two breaks in the nFET diffusion and none in the pFET diffusion: nFETs [VGND] M2 [pd_nand] M1 [CO_N], [pd_oai] M7 [VGND] M6 [pd_oai] M5 [xnor], [VGND] M11 [S]; pFETs [VPWR] M3 [CO_N] M4 [VPWR] M10 [pu_oai] M9 [xnor] M8 [VPWR] M12 [S]. The two CI gates are joined by a poly bridge across the first nFET break, under the CO_N riser, and xnor reaches the inverter through a poly arm into the second. The CI pFET's gate sits 0.055 um right of its nFET's, so that its wider diffusion keeps 0.075 um from the A gate (poly.7 with poly.4).
+Twelve sites (5.52 um), three more than the cell drawn before, whose OAI21 read CO_N, and two more than ha_1. The second NAND2 cost the three sites. The gate columns are A and CI (the carry NAND2), CI and A (the second NAND2), CI, A and nand_s (the OAI21) and xnor (the inverter), with three breaks in the nFET diffusion and none in the pFET diffusion: nFETs [VGND] M2 [pd_nand] M1 [CO_N], [nand_s] M13 [pd_nand_s] M14 [VGND], [pd_oai] M7 [VGND] M6 [pd_oai] M5 [xnor], [VGND] M11 [S]; pFETs [VPWR] M3 [CO_N] M4 [VPWR] M16 [nand_s] M15 [VPWR] M10 [pu_oai] M9 [xnor] M8 [VPWR] M12 [S]. CI reaches the second NAND2 by a poly bridge from the carry's CI gate across the first nFET break, under the CO_N and nand_s risers, and the OAI21 by li1 from a contact on a tab of that gate. xnor reaches the inverter through a poly arm into the last break. The carry's CI pFET gate sits 0.115 um right of its nFET's, so that its wider diffusion keeps 0.075 um from the A gate (poly.7 with poly.4) while its nFET moves left to let the nand_s strip start early enough for twelve sites.
 
-One connection uses met1 in the band: the two A gates (x 0.265 to 2.425 um, y 1.12 to 1.35 um). CO_N's li1 joins its nFET drain to its pFET drain through a riser between the A gates, and CI's pin column also sits between them, so li1 cannot join A, and poly cannot pass the two CI gates. The band met1 took the place of the landed cell's li1 wall for CI, which had cost the tenth site. Magic's ``lef write`` puts the strip into PIN A. A now has mcon sites at both jog heights outside the band, which the landed cell lacked (design review finding 13).
+One connection uses met1 in the band: the three A gates (x 0.265 to 3.835 um, y 1.12 to 1.35 um). li1 cannot carry A across the CI pin column, the CO_N riser and the nand_s riser, and poly cannot pass the CI gates between the A gates. Magic's ``lef write`` puts the strip into PIN A. A keeps its mcon sites at both jog heights outside the band (design review finding 13).
 
-The CI pFET's VPWR contact is a single contact about 0.55 um of 0.42 um diffusion from its gate; the extraction is capacitance only, so that source resistance is not in the figures. ``cells/sip_inc_1/draw.py`` writes the layout.
+Eleven sites were not reached. The eight nFETs need three strips, because six nets (VGND with five devices, pd_oai with three, and CO_N, nand_s, xnor and S with one each) touch an odd number of them, and each break costs 0.94 um from gate to gate (two contacts with licon.11 and licon.5a, and diff/tap.3). The shortest nFET row is then 4.80 um, which rules out ten sites. Eleven sites hold that row, but in every order of the columns that keeps CI's poly bridge, an xnor or S riser (nFET drain to pFET drain) stands between the A and CI gates of the OAI21 and those of the second NAND2. Both A and CI must cross it, the band holds one met1 track (an mcon pad of 0.23 um, m1.2 spacing of 0.14 um and a 0.14 um wire need 0.51 um against its 0.48 um), and poly cannot pass under it past the nand_s and A gate lines. This was reasoned through for each order, and no eleven-site layout was drawn.
+
+The CI pFET's VPWR contact is a single contact 0.47 um from its gate, past the step of its diffusion to 0.42 um; the extraction is capacitance only, so that source resistance is not in the figures. ``cells/sip_inc_1/draw.py`` writes the layout.
 
 sip_incb_1
 ----------
@@ -2376,21 +2402,23 @@ One odd row of the incrementer. S = A ^ !CI_N and CO = A & !CI_N. The carry ente
      - x 0.60 to 0.74 at y = 0.85 um
    * - CI_N
      - input
-     - 2.47
-     - 1.76 and 3.065, 1.76
+     - 3.31
+     - 1.76, 1.76
      -
    * - S
      - output
      -
      -
-     - x 3.405 at y = 0.51 um, x 3.955 at y = 0.85 and 1.87 um, x 3.825 to 3.955 at y = 2.21 um
+     - x 4.715 at y = 0.51 um, x 5.295 at y = 0.85 and 1.87 um, x 5.165 to 5.295 at y = 2.21 um (met1 track 5.27)
    * - CO
      - output
      -
-     - 1.42, 1.42 and 2.10
+     - 1.42, 1.42
      - also at y = 0.51 and 2.21 um
 
-The carry passes one gate: CO = !(a_n | CI_N), a NOR2 of CI_N and a_n = !A from an inverter, with CI_N on the pFET next to the output. S = !((a_n & CI_N) | CO) is an AOI21 that reads CO, so S is off the carry path. (With CO = !a_n & !CI_N, S is high exactly when a_n equals CI_N, which is A ^ !CI_N.) The cell has twelve devices against the fourteen of the landed form, whose carry passed a NAND2, an OAI21 and a NOR2.
+The carry passes one gate: CO = !(a_n | CI_N), a NOR2 of CI_N and a_n = !A from an inverter, with CI_N on the pFET next to the output. A second NOR2 of the same inputs gives nor_s, and S = !((a_n & CI_N) | nor_s) is an AOI21 that reads it, so S is off the carry path. (With nor_s = !a_n & !CI_N, S is high exactly when a_n equals CI_N, which is A ^ !CI_N.) The cell has 16 devices.
+
+The AOI21 reads nor_s and not the CO pin, for the reason given under sip_inc_1. With the cell drawn before, whose AOI21 read CO, the ``incb_side_load`` bench (the same run) found CI_N to S falling 1.38 times the Liberty at tt with CO at its load in the stack (3.9 fF) and 5.1 times with CO at its max_capacitance. On the cell described here it found no entry off by more than 0.8% at either corner in the sign-off of ``.ci/run`` on a clean clone of bcaadca.
 
 .. list-table::
    :header-rows: 1
@@ -2444,12 +2472,12 @@ The carry passes one gate: CO = !(a_n | CI_N), a NOR2 of CI_N and a_n = !A from 
      - nfet_01v8
      - 0.42
      - 0.15
-     - S, CO, VGND
+     - S, nor_s, VGND
    * - M10
      - pfet_01v8_hvt
      - 0.63
      - 0.15
-     - S, CO, pu_aoi
+     - S, nor_s, pu_aoi
    * - M11
      - pfet_01v8_hvt
      - 0.63
@@ -2460,14 +2488,34 @@ The carry passes one gate: CO = !(a_n | CI_N), a NOR2 of CI_N and a_n = !A from 
      - 0.63
      - 0.15
      - pu_aoi, a_n, VPWR
+   * - M13
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - nor_s, CI_N, VGND
+   * - M14
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - nor_s, a_n, VGND
+   * - M15
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - nor_s, CI_N, pu_nor_s
+   * - M16
+     - pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - pu_nor_s, a_n, VPWR
 
 
 Sizing
 ~~~~~~
 
-CO drives the next row's CI of sip_inc_1 (3.41 fF in its Liberty), one row of track and its own AOI21's CO gate, which the model counts inside the cell: about 3.9 fF outside it. The NOR2's pFETs are the widest single-finger devices (1.0 um) because a falling CI_N makes CO rise through both in series, the slower edge of the chain, and its CI_N nFET stays at 0.42 um because the other edge is a single device and the two edges of a pair of rows balance (see sip_inc_1). The inverter and the AOI21 are off the carry path. The AOI21's pFETs, a two-high stack towards S, are 0.63 um, between the 0.42 um of the landed cell and the 1.0 um of the NOR2, because S leaves the stack.
+CO drives the next row's CI of sip_inc_1 (5.08 fF in its Liberty) and one row of track, about 5.5 fF. The NOR2's pFETs are the widest single-finger devices (1.0 um) because a falling CI_N makes CO rise through both in series, the slower edge of the chain, and its CI_N nFET stays at 0.42 um because the other edge is a single device and the two edges of a pair of rows balance (see sip_inc_1). The inverter, the second NOR2 and the AOI21 are off the carry path. The AOI21's pFETs, a two-high stack towards S, are 0.63 um, between the 0.42 um of the landed cell and the 1.0 um of the NOR2, because S leaves the stack. The second NOR2 drives only the AOI21's two nor_s gates and takes the narrowest devices (0.42 um), so that its CI_N gates put on the chain net no more than the 0.84 um of the sum stage's carry gates that they replace. Its two 0.42 um pFETs in series make nor_s rise slowly, and S falls later than it did in the cell drawn before with CO at its load in the stack: CI_N to S falling at 0.5 fF takes 234.8 ps at tt and 391.9 ps at ss in the committed Liberty, against 222.6 and 331.5 ps that the ``incb_side_load`` bench measured on the cell drawn before (161.8 and 234.9 ps in its Liberty). S leaves the stack, so its delay adds once to the incrementer's worst path, where the chain's adds at every row.
 
-``sipitch effort`` (the run named under sip_inc_1) gives CI_N 2.74 fF of gate at tt with g = 3.77 rising and 1.39 falling to CO, A 0.93 fF (the inverter), and 1.81 fF of CO's own. At 3.9 fF and 0.122 ns (``sipitch datasheet sip_incb_1 --load 0.0039`` on the Liberty of 48f4947, 2026-12-20) beside nor2b_1 from the kit's Liberty, which gives the same function:
+``sipitch effort`` (the run named under sip_inc_1) gives CI_N 3.68 fF of gate at tt with g = 5.05 rising and 1.87 falling to CO, A 0.93 fF (the inverter), and 1.16 fF of CO's own (1.81 fF when the AOI21 read CO). At 5.5 fF and 0.122 ns (``sipitch datasheet sip_incb_1 --load 0.0055`` on the Liberty of bcaadca, 2026-12-20, and ``sipitch effort sip_incb_1 --load 5.5``) beside nor2b_1 from the kit's Liberty, which gives the same function:
 
 .. list-table::
    :header-rows: 1
@@ -2480,35 +2528,37 @@ CO drives the next row's CI of sip_inc_1 (3.41 fF in its Liberty), one row of tr
      - predicted ss (ps)
      - nor2b_1 ss (ps)
    * - CI_N rising, CO falling
-     - 90.6
-     - 65.0
-     - 66.0
-     - 129.5
-     - 100.2
-     - 105.8
+     - 87.7
+     - 62.9
+     - 73.6
+     - 125.9
+     - 98.1
+     - 115.9
    * - CI_N falling, CO rising
-     - 177.5
-     - 175.6
-     - 145.9
-     - 240.6
-     - 239.0
-     - 222.2
+     - 169.5
+     - 170.1
+     - 166.6
+     - 229.8
+     - 234.0
+     - 257.3
 
-nor2b_1 has 0.65 um nFETs and no gate of its own on Y, so it takes 0.73 to 0.92 times the delay here; sip_incb_1 trades that for the area of one cell and an S that does not wait for the carry.
+nor2b_1 takes 0.84 to 1.12 times the delay here. Its 0.65 um nFETs give it the faster falling edge, and sip_incb_1's 1.0 um pFET stack the faster rising one at ss.
 
 Layout
 ~~~~~~
 
-Nine sites (4.14 um), two fewer than the landed cell and one fewer than ha_1. The gate columns are A (the inverter), a_n and CI_N (the NOR2), and a_n, CI_N and CO (the AOI21). The nFETs share one strip, [a_n] M1 [VGND] M4 [CO] M3 [VGND] M8 [pd_aoi] M7 [S] M9 [VGND]. The pFETs take two, [a_n] M2 [VPWR] M6 [pu_nor] M5 [CO] and [pu_aoi] M12 [VPWR] M11 [pu_aoi] M10 [S], and pu_aoi joins its two ends in li1 over the VPWR contact between them. The NOR2's a_n and CI_N gates sit 0.53 um apart so that CO can climb between their gate contacts.
+Twelve sites (5.52 um), three more than the cell drawn before, whose AOI21 read CO, and two more than ha_1. The second NOR2 cost the three sites. The gate columns are A (the inverter), a_n and CI_N (the carry NOR2), CI_N and a_n (the second NOR2), and a_n, CI_N and nor_s (the AOI21). The nFETs share one strip, [a_n] M1 [VGND] M4 [CO] M3 [VGND] M13 [nor_s] M14 [VGND] M8 [pd_aoi] M7 [S] M9 [VGND]. The pFETs take three, [a_n] M2 [VPWR] M6 [pu_nor] M5 [CO], [nor_s] M15 [pu_nor_s] M16 [VPWR] and [pu_aoi] M12 [VPWR] M11 [pu_aoi] M10 [S], and pu_aoi joins its two ends in li1 over the VPWR contact between them. A poly bridge joins the carry NOR2's CI_N gate to the second NOR2's, under nor_s's li1, and a second bridge joins the second NOR2's a_n gate to the AOI21's. nor_s runs from its pFET drain down the pFET break to its nFET drain and on to the AOI21's nor_s gate.
 
-One connection uses met1 in the band: a_n, from the inverter's drain at the left edge to the AOI21's a_n gate (x 0.115 to 2.84 um, y 1.12 to 1.35 um). The NOR2's CO joins its nFET drain to its pFET drain across the full height of the cell, and CI_N runs under the gate contacts from the NOR2's CI_N gate to the AOI21's, so li1 cannot pass, and poly cannot cross the NOR2's CI_N column. a_n reaches the NOR2's gate in li1. a_n is an inner net, so Magic's ``lef write`` puts the strip into OBS. The devices alone fit in eight sites; the ninth is li1 room.
+One connection uses met1 in the band: a_n, from the inverter's drain at the left edge to the a_n bridge (x 0.115 to 3.73 um, y 1.12 to 1.35 um). The carry NOR2's CO and the second NOR2's nor_s each join an nFET drain to a pFET drain across the full height of the cell, so li1 cannot pass, and poly cannot cross the carry NOR2's CI_N column. a_n reaches the carry NOR2's gate in li1. a_n is an inner net, so Magic's ``lef write`` puts the strip into OBS.
+
+Eleven sites cannot hold the pFET row. The carry strip ends at CO's contact at x 2.09 um, which the chain sites of CO and CI_N fix, and the next diffusion starts 0.27 um further (diff/tap.3). The five pFETs of the sum need two strips, because pu_aoi and VPWR each touch three of them and S and nor_s one each. With 0.26 um at each of the four strip ends (licon.11, the contact and licon.5a, more than poly.7 asks), 0.75 um of gates and 0.75 um between them (two contacted gaps and one of poly.2), their diffusion ends at x 5.17 um or more, past the 5.06 um of eleven sites. The nFET row is not the limit. The two secondary chain sites of the cell drawn before, CI_N at x 3.065 um (y = 0.85 um) and CO at x 2.10 um (y = 1.87 um), were on li1 branches to the AOI21 that the second NOR2 removed.
 
 A has one mcon site outside the band, at y = 0.85 um; the 1.87 um track is closed by a_n's li1. In FS rows the output jog lies on that track, so a chain track left of x = 0.60 um would cover it, and the tiler must keep the chain track on the right (as sip_inc_1's CI is). ``cells/sip_incb_1/draw.py`` writes the layout.
 
 Carry chain of the incrementer
 ------------------------------
 
-``make carry`` (outside CI) runs ``benches/carry_inc16.sp``, 16 rows of the extracted sip_inc_1 and sip_incb_1 alternating from bit 0, every A high and each S loaded by 2 fF, the first CI driven by an extracted sky130_fd_sc_hd__buf_1 from a ramp of 0.122 ns and the last CO loaded by one more sip_inc_1; and ``benches/carry_ha16.sp``, the same with 16 sky130_fd_sc_hd__ha_1 chained COUT to B. The delay runs from the 50% point of the input at buf_1 to that of the last carry. The prediction adds R times C of each stage from ``sipitch effort`` through buf_1 and the 16 bits, with a step input. The run of 2026-12-20 in the working tree with the cells of 48f4947 gave:
+``make carry`` (outside CI) runs ``benches/carry_inc16.sp``, 16 rows of the extracted sip_inc_1 and sip_incb_1 alternating from bit 0, every A high and each S loaded by 2 fF, the first CI driven by an extracted sky130_fd_sc_hd__buf_1 from a ramp of 0.122 ns and the last CO loaded by one more sip_inc_1; and ``benches/carry_ha16.sp``, the same with 16 sky130_fd_sc_hd__ha_1 chained COUT to B. The delay runs from the 50% point of the input at buf_1 to that of the last carry. The prediction adds R times C of each stage from ``sipitch effort`` through buf_1 and the 16 bits, with a step input. The run of 2026-12-20 in the working tree with the cells of bcaadca gave:
 
 .. list-table::
    :header-rows: 1
@@ -2522,11 +2572,11 @@ Carry chain of the incrementer
      - Slower over faster
    * - incrementer
      - tt_025C_1v80
-     - 2067.8
-     - 1984.4
-     - 1888.4
-     - 1573.4
-     - 1.10
+     - 1991.8
+     - 1965.8
+     - 1874.9
+     - 1568.4
+     - 1.06
    * - ha_1
      - tt_025C_1v80
      - 2431.6
@@ -2536,11 +2586,11 @@ Carry chain of the incrementer
      - 1.23
    * - incrementer
      - ss_100C_1v60
-     - 3230.1
-     - 2749.3
-     - 2995.4
-     - 2177.1
-     - 1.08
+     - 3102.4
+     - 2726.6
+     - 2973.2
+     - 2170.6
+     - 1.04
    * - ha_1
      - ss_100C_1v60
      - 4087.7
@@ -2549,4 +2599,4 @@ Carry chain of the incrementer
      - 3604.2
      - 1.20
 
-The incrementer's slower edge is 0.69 times ha_1's slower edge at tt and 0.66 times at ss, within the aim of 0.7 (one inverting gate a bit against ha_1's two), and its two edges lie within 1.10 and 1.08 of each other, within the aim of 1.3. Edge for edge the rising input takes 0.85 and 0.79 times ha_1's, and the falling input 0.63 and 0.61 times. With the landed cells the same bench gave 4849 ps rising and 2444 ps falling at tt (a run of 2026-12-20 on dac38e1), 1.99 and 0.82 times ha_1's. The prediction is 0.85 to 0.96 times the measurement on the rising input and 0.73 to 0.83 times on the falling one, and 0.73 to 0.93 times for ha_1.
+The incrementer's slower edge is 0.67 times ha_1's slower edge at tt and 0.63 times at ss, within the aim of 0.7 (one inverting gate a bit against ha_1's two), and its two edges lie within 1.06 and 1.04 of each other, within the aim of 1.3. Edge for edge the rising input takes 0.82 and 0.76 times ha_1's, and the falling input 0.63 and 0.60 times. The cells drawn before this change, whose sum stages read the carry outputs, gave 2067.8 and 1888.4 ps at tt and 3230.1 and 2995.4 ps at ss (a run of 2026-12-20 on 48f4947): moving the sum stages' gates from each carry output to the copies on the chain inputs made the rising input 3.7 and 4.0% faster and the falling input 0.7% faster. With the landed cells the same bench gave 4849 ps rising and 2444 ps falling at tt (a run of 2026-12-20 on dac38e1), 1.99 and 0.82 times ha_1's. The prediction is 0.88 to 0.99 times the measurement on the rising input and 0.73 to 0.84 times on the falling one, and 0.73 to 0.93 times for ha_1.

@@ -37,8 +37,8 @@ The project needs these tools on the PATH and the sky130A kit under `$PDK_ROOT`:
 | sip_priob_1 | GRANT = REQ&KILL_IN_N, KILL_OUT = REQ\|!KILL_IN_N | sized by logical effort, drawn in eight sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_cbuf_2 | Y = !A, inverting carry repeater | drawn in three sites (the width of inv_2), characterised at tt_025C_1v80 and ss_100C_1v60 |
 | sip_cbuf_4 | Y = !A, twice the drive of sip_cbuf_2 | drawn in five sites (the width of inv_4), characterised at tt_025C_1v80 and ss_100C_1v60 |
-| sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2, OAI21 and inverter | sized by logical effort, drawn in nine sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
-| sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, inverter, NOR2 (the carry) and AOI21 | sized by logical effort, drawn in nine sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_inc_1 | S = A^CI, CO_N = !(A&CI), NAND2 (the carry), a second NAND2 for the sum, OAI21 and inverter | sized by logical effort, drawn in twelve sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
+| sip_incb_1 | S = A^!CI_N, CO = A&!CI_N, inverter, NOR2 (the carry), a second NOR2 for the sum and AOI21 | sized by logical effort, drawn in twelve sites, characterised at tt_025C_1v80 and ss_100C_1v60 |
 
 Every cell of the plan's first set is drawn. The datapaths are not built yet, and each has a row in `signoff/pending`.
 
