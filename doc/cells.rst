@@ -2551,7 +2551,7 @@ Twelve sites (5.52 um), three more than the cell drawn before, whose AOI21 read 
 
 One connection uses met1 in the band: a_n, from the inverter's drain at the left edge to the a_n bridge (x 0.115 to 3.73 um, y 1.12 to 1.35 um). The carry NOR2's CO and the second NOR2's nor_s each join an nFET drain to a pFET drain across the full height of the cell, so li1 cannot pass, and poly cannot cross the carry NOR2's CI_N column. a_n reaches the carry NOR2's gate in li1. a_n is an inner net, so Magic's ``lef write`` puts the strip into OBS.
 
-Eleven sites cannot hold the pFET row. The carry strip ends at CO's contact at x 2.09 um, which the chain sites of CO and CI_N fix, and the next diffusion starts 0.27 um further (diff/tap.3). The five pFETs of the sum need two strips, because pu_aoi and VPWR each touch three of them and S and nor_s one each. With 0.26 um at each of the four strip ends (licon.11, the contact and licon.5a, more than poly.7 asks), 0.75 um of gates and 0.75 um between them (two contacted gaps and one of poly.2), their diffusion ends at x 5.17 um or more, past the 5.06 um of eleven sites. The nFET row is not the limit. The two secondary chain sites of the cell drawn before, CI_N at x 3.065 um (y = 0.85 um) and CO at x 2.10 um (y = 1.87 um), were on li1 branches to the AOI21 that the second NOR2 removed.
+Eleven sites cannot hold the pFET row. The carry strip ends at CO's contact at x 2.09 um, which the chain sites of CO and CI_N fix, and the next diffusion starts 0.27 um further (diff/tap.3). The five pFETs of the sum need two strips, because pu_aoi and VPWR each touch three of them and S and nor_s one each. With 0.26 um at each of the four strip ends (licon.11, the contact and licon.5a, more than poly.7 asks), 0.75 um of gates and 0.75 um between them (two contacted gaps and one of poly.2), their diffusion ends at x 5.17 um or more, past the 5.06 um of eleven sites. The nFET row is not the limit. A search of the column orders (outside ``make``) found that a sum stage of an OAI21 of A, CI_N and their NAND2 allows both rows with a single break in all, but only with the carry NOR2 moved away from its place beside the inverter, which moves the chain sites of CO and CI_N. It was not drawn. The two secondary chain sites of the cell drawn before, CI_N at x 3.065 um (y = 0.85 um) and CO at x 2.10 um (y = 1.87 um), were on li1 branches to the AOI21 that the second NOR2 removed.
 
 A has one mcon site outside the band, at y = 0.85 um; the 1.87 um track is closed by a_n's li1. In FS rows the output jog lies on that track, so a chain track left of x = 0.60 um would cover it, and the tiler must keep the chain track on the right (as sip_inc_1's CI is). ``cells/sip_incb_1/draw.py`` writes the layout.
 
