@@ -1,4 +1,4 @@
-* sip_inc_1 devices as in cells/sip_inc_1/sip_inc_1.sch of f2c395f, whose OAI21 reads the CO_N pin, with no wiring capacitance
+* written by xschem from cells/sip_inc_1/sip_inc_1.sch of f2c395f, whose OAI21 reads the CO_N pin; devices only, no wiring capacitance
 .subckt sip_inc_1 A CI S CO_N VPWR VGND VPB VNB
 *.PININFO A:I CI:I S:O CO_N:O VPWR:B VGND:B VPB:B VNB:B
 XM1 CO_N CI pd_nand VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1
