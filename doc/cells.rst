@@ -128,7 +128,7 @@ Each table is 7 by 7. The input slews are the index of the kit (0.01 to 1.5 ns).
    * - leakage
      - power from every source at the DC operating point of each input state, one ``leakage_power`` group for each state and their mean as ``cell_leakage_power``
    * - max_capacitance
-     - the greatest load, chosen so that no transition of the tables at either corner exceeds the kit's ``default_max_transition`` of 1.5 ns, with the slowest corner (ss_100C_1v60) setting it: 25 fF on CO_N of sip_maj3i_1, 51 fF on CO_N of sip_maj3i_2, 13 fF on S_N of sip_sumi_1, 16 fF on GRANT and 45 fF on KILL_OUT_N of sip_prio_1, 98 fF on S and 32 fF on CO_N of sip_inc_1, 26 fF on S and 43 fF on CO of sip_incb_1. A test fails a committed Liberty of either corner whose transition at max_capacitance passes 1.5 ns
+     - the greatest load, chosen so that no transition of the tables at either corner exceeds the kit's ``default_max_transition`` of 1.5 ns, with the slowest corner (ss_100C_1v60) setting it: 25 fF on CO_N of sip_maj3i_1, 51 fF on CO_N of sip_maj3i_2, 13 fF on S_N of sip_sumi_1, 98 fF on S and 32 fF on CO_N of sip_inc_1, 26 fF on S and 43 fF on CO of sip_incb_1, 45 fF on GRANT and on KILL_OUT_N of sip_prio_1, 90 fF on GRANT and on KILL_OUT of sip_priob_1, 200 fF on Y of sip_cbuf_2 and 400 fF on Y of sip_cbuf_4. A test fails a committed Liberty of either corner whose transition at max_capacitance passes 1.5 ns
    * - Verilog delay
      - ``sipitch verilog`` writes each ``specify`` delay as the centre entry (fourth slew, 0.122 ns, and fourth load) of the arc's ``cell_rise`` and ``cell_fall`` in the committed typical Liberty
 
@@ -136,14 +136,14 @@ The kit's Liberty takes half of the load's C V^2 off each edge, so that its fall
 
 Leakage is a few pW. ngspice's default gmin of 1e-12 S puts up to 1.8 pA across every junction, which gave 6.5 to 34 pW for the states of these cells in the first characterisation run (2026-12-20), so the characterisation and the sign-off (``[spice]`` in ``signoff/sipitch.toml``) both run at a gmin of 1e-15 S.
 
-signoff re-simulates the delays, slews, pin capacitances, leakage and energy, and in the sign-off of ``.ci/run`` on a clean clone of commit d29280f (2026-12-20) its 88 arcs items, 13 logic items, 30 liberty items and the ``[[rebuilt]]`` comparisons of ``lib/`` and ``cells/*/*.v`` passed. The tests compare one table point with a hand-written ngspice deck (``tests/cases/characterise/hand_req_grant.sp``) on the schematic devices of sip_prio_1 (REQ rising, KILL_IN low, 50 ps slew, 5 fF). In one run of both decks on 2026-12-20 at commit d29280f, the characteriser gave 259.8 ps delay, 281.5 ps slew, 1.400 fJ and 3.058 pW in the REQ high state against 259.5 ps, 280.3 ps, 1.418 fJ (with 3 ns of leakage in it) and 3.058 pW from the deck. The committed REQ capacitance of sip_prio_1 (4.558 fF) is 1.24 times the hand figure of its 3.30 um of gate at the calibration's 1.111 fF/um, which leaves out the wiring and the gate-drain overlap.
+signoff re-simulates the delays, slews, pin capacitances, leakage and energy, and in the sign-off of ``.ci/run`` on a clean clone of commit d29280f (2026-12-20) its 88 arcs items, 13 logic items, 30 liberty items and the ``[[rebuilt]]`` comparisons of ``lib/`` and ``cells/*/*.v`` passed. The tests compare one table point with a hand-written ngspice deck (``tests/cases/characterise/hand_req_grant.sp``) on the devices of sip_prio_1 as they were before the cell was resized and redrawn, which ``tests/cases/characterise/sip_prio_1.spice`` holds (REQ rising, KILL_IN low, 50 ps slew, 5 fF). In one run of both decks on 2026-12-20 at commit d29280f, on that earlier cell, the characteriser gave 259.8 ps delay, 281.5 ps slew, 1.400 fJ and 3.058 pW in the REQ high state against 259.5 ps, 280.3 ps, 1.418 fJ (with 3 ns of leakage in it) and 3.058 pW from the deck.
 
 Beside the kit
 --------------
 
-The tables below are the output of ``make datasheet`` on the committed Liberty of commit d29280f, which reads both libraries and interpolates every table at an input slew of 0.122474 ns and a load of 5 fF. The kit's equivalents are built from its Liberty: maj3_1 driving inv_1 for sip_maj3i_1 (the inverter's input capacitance loads maj3_1, and the inverter sees the slew that maj3_1 gives it), nor2b_1 for GRANT and nor2_1 for KILL_OUT_N of sip_prio_1. The energy of the kit's pair includes C V^2 of the net between its two cells, which neither cell's table holds. An input capacitance of sip_prio_1 is compared with the sum of the two kit pins that the input would drive.
+The tables below are the output of ``make datasheet`` on the committed Liberty of commit d29280f, which reads both libraries and interpolates every table at an input slew of 0.122474 ns and a load of 5 fF. The kit's equivalents are built from its Liberty: maj3_1 driving inv_1 for sip_maj3i_1 (the inverter's input capacitance loads maj3_1, and the inverter sees the slew that maj3_1 gives it), nor2b_1 for GRANT and nor2_1 for KILL_OUT_N of sip_prio_1. The energy of the kit's pair includes C V^2 of the net between its two cells, which neither cell's table holds. An input capacitance of sip_prio_1 is compared with the sum of the two kit pins that the input would drive. The kit's figures here and in every kit column on this page come from the kit's own Liberty, which was not made with the models and the extraction that made this library's Liberty, and at ss it is much slower than the kit's netlists simulated on those models, so each ratio to the kit compares two characterisations as well as two circuits, at ss most of all.
 
-sip_maj3i_1 is faster than maj3_1 with inv_1 at 5 fF (0.43 to 0.72 times the delay at tt, 0.28 to 0.59 at ss) and draws 0.27 to 0.42 times the energy, but its output has no buffer, so its transitions are 2.4 to 5.1 times slower. The rising edges through its generate stack of 0.63 um pFETs are the slowest. The table of sip_maj3i_1 is the output of ``sipitch datasheet sip_maj3i_1`` on the Liberty of 0106053 (2026-12-20), which resized and redrew the cell. The section on sip_maj3i_1 sets its carry beside the kit's at the adder's load, and the section on sip_maj3i_2 that cell beside maj3_2 with inv_2.
+sip_maj3i_1 is faster than maj3_1 with inv_1 at 5 fF (0.43 to 0.72 times the delay at tt, 0.28 to 0.59 at ss) and draws 0.27 to 0.42 times the energy, but its output has no buffer, so its transitions are 2.4 to 5.1 times slower. The rising edges through its generate stack of 0.63 um pFETs are the slowest. The table of sip_maj3i_1 is the output of ``sipitch datasheet sip_maj3i_1`` on the Liberty of 0106053 (2026-12-20), which resized and redrew the cell. The section on sip_maj3i_1 sets its carry beside the kit's at 4 fF, the gate capacitance of the next row's CI pins with the track, which is less than the carry net of an adder row carries, and the section on sip_maj3i_2 that cell beside maj3_2 with inv_2.
 
 .. list-table::
    :header-rows: 1
@@ -1273,10 +1273,10 @@ Logical effort
 
 CO_N carries 1.36 fF of its own at tt (p = 2.97 rising and 1.38 falling) and 1.44 fF at ss. The Liberty's CI capacitance is 2.31 fF at tt, 1.46 times Cg W, because it holds the gate overlap and the li1 of the pin.
 
-The carry at the adder's load
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The carry at 4 fF
+~~~~~~~~~~~~~~~~~
 
-At a load of 4 fF (the next row's CI of 1.42 um of gate, sip_sumi_1's planned 1.68 um and the track) and an input slew of 0.122 ns, the committed Liberty and the prediction of ``sipitch effort --load 4`` give, beside sky130_fd_sc_hd__maj3_1 driving inv_1 from the kit's Liberty at the same slew and load (``sipitch datasheet sip_maj3i_1 --load 0.004``, 2026-12-20, on the Liberty of 0106053):
+At a load of 4 fF (the gate capacitance of the next row's CI pins, 1.42 um of gate in sip_maj3i_1 and 1.68 um in sip_sumi_1 at the calibration's 1.111 fF/um, with the track) and an input slew of 0.122 ns, the committed Liberty and the prediction of ``sipitch effort --load 4`` give, beside sky130_fd_sc_hd__maj3_1 driving inv_1 from the kit's Liberty at the same slew and load (``sipitch datasheet sip_maj3i_1 --load 0.004``, 2026-12-20, on the Liberty of 0106053):
 
 .. list-table::
    :header-rows: 1
@@ -1305,6 +1305,8 @@ At a load of 4 fF (the next row's CI of 1.42 um of gate, sip_sumi_1's planned 1.
 
 The prediction is 0.79 to 0.83 times the Liberty at both corners, on both edges. The model leaves out the input ramp and the gate overlap (Miller) capacitance, which both lengthen the measured delay. How much of the gap each one explains was not measured. The pair of rows (rising plus falling) takes 274 ps at tt against 640 ps through maj3_1 and inv_1.
 
+The carry net of an adder row carries more than 4 fF. It drives three pins: the next row's CI of sip_maj3i_1 and of sip_sumi_1, with 2.31 fF and 3.28 fF in the committed typical Liberty, and this row's CO_N of sip_sumi_1, with 1.65 fF. That is about 7.2 fF of pin capacitance before the track, so a row of the adder's carry chain is slower than this table.
+
 Ring oscillator
 ~~~~~~~~~~~~~~~
 
@@ -1329,7 +1331,7 @@ Ring oscillator
      - 461.0
      - 307.9
 
-The same bench gave 133.1 ps at tt and 221.4 ps at ss for the cell drawn before the calibration (one run of 2026-12-20 on the layout that this change replaces). The self-loaded stage is 0.39 times that of the kit's pair at tt. The prediction is 0.63 to 0.73 times the measurement, less close than at the adder's load: in a self-loaded stage the gate overlap and the input ramp, which the model leaves out, are a larger share of the whole. The gap at ss was not traced further.
+The same bench gave 133.1 ps at tt and 221.4 ps at ss for the cell drawn before the calibration (one run of 2026-12-20 on the layout that this change replaces). The self-loaded stage is 0.39 times that of the kit's pair at tt. The prediction is 0.63 to 0.73 times the measurement, less close than at 4 fF: in a self-loaded stage the gate overlap and the input ramp, which the model leaves out, are a larger share of the whole. The gap at ss was not traced further.
 
 Layout
 ~~~~~~
